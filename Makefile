@@ -1,0 +1,36 @@
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+TCLSH ?= tclsh
+SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all layout extract signoff test clean
+
+all: layout extract
+	$(TCLSH) sizer/okanotch spiral
+
+layout: build/gds/spiral_test.gds
+
+build/gds/spiral_test.gds: layout/spiral.tcl layout/spiral_test.tcl layout/marks.py
+	mkdir -p build/gds
+	$(MAGIC) layout/spiral_test.tcl < /dev/null
+	$(PYTHON_EXE) layout/marks.py build/gds/spiral_test_magic.gds $@
+
+extract: build/extracted/spiral_test.spice
+
+build/extracted/%.spice: netlist/%.spice models/inductor2.spice sizer/extract.tcl sizer/inductor.tcl
+	$(TCLSH) sizer/okanotch extract $*
+
+signoff: layout extract
+	signoff run signoff/spiral_test.toml
+
+# every signoff run goes ahead before the verdict, so that CI prints them all
+test: layout extract
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

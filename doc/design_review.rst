@@ -1,0 +1,127 @@
+Design review
+=============
+
+The table holds every finding of the design review of the plan (the document "Design review of the okanotch-sizer plan"), in the project's terms. Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. Where a row names a step, the step is one of the architecture's steps and nothing covers the finding yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the 5.6 GHz trap across the input, S11 at 6.1 GHz and rejection_5g6 cannot both be met. A trap reactance large enough for S11 leaves 4 to 5 dB of rejection at a TopMetal2 Q of 15.
+     - breaks rows
+     - The node of the 5.6 GHz trap is not fixed. The sizer computes S11, NF and both rejections together for three arrangements before any trap is drawn, and the choice is recorded here.
+     - Step 3, the front-end study (pending row okanotch:front_end_study).
+   * - R2
+     - With X and Y at the gate level of M4, M1 has little overdrive. Its channel resistance rises from about 75 ohm at tt to 287 ohm at ss 85 °C and 1.14 V, and M1 is off at ss −40 °C.
+     - breaks rows
+     - X and Y are tied to VSS in DC and the gates of M3 and M4 are AC-coupled and biased from replicas, so M1 runs at VDS = 0 with its gate at VDD.
+     - Step 2, the channel-resistance column of the tables, and step 4, the corners of trap_2g4.
+   * - R3
+     - A symmetric ±2.5% notch window includes cases with 6.3 dB of rejection. Cdb of M2 moves against Cgd, so the MOS part does not offset the MIM at the cap corners, and the trap loss was optimistic. A trim is the same at every corner and cannot narrow the spread.
+     - breaks rejection_5g6
+     - The sizer derives an asymmetric window from the trap loss at ss 85 °C, applies the passive corners with the MOS tables of the same corner, and prints the rejection at each. The inductor model carries the metal's temperature coefficient. No trim is part of the design.
+     - Steps 3 and 5. The temperature coefficient is in the inductor model (doc Inductor model).
+   * - R4
+     - With the MIM at 5% of Ceq2, doubling C2 moves the notch by only 2 to 3% and rejection_5g6 still passes, so the planted fault escapes.
+     - breaks the faults check
+     - The MIM share of Ceq2 is a sizer output bounded on both sides, printed with the rejection under a doubled C2 at every corner. The design is never weakened to catch the fault.
+     - Step 5 for the bounds, step 8 for the fault (pending row okanotch:faults).
+   * - R5
+     - The kit's LVS deck counts turns as separate TopMetal2 pieces and measures the diameter from the core's extent, so a plain spiral with one underpass is read with the wrong turns and a zero diameter, and LVS fails on every inductor cell.
+     - breaks LVS of every inductor cell
+     - The own generator draws a symmetric octagon with one TopMetal2 ring per turn, TopMetal1 crossovers and both leads on one side. inductor2 is instanced with three terminals.
+     - The deck round-trip tests of the generator (tests/spiral.test), and lvs of spiral_test.
+   * - R6
+     - With a reactive Y node the ratio that nulls M1's noise is near quadrature and changes sign across the notch, so no balanced point exists and 0.3 to 1.5 dB of NF is lost.
+     - costs NF margin
+     - Rf from Z to Y makes Y resistive in band. The noise-factor expressions are derived again for this arrangement and the sizer prints the null ratio's magnitude and phase at the band edges.
+     - Step 6 (pending row okanotch:mismatch_sizing).
+   * - R7
+     - The trap skirts divide the signal ahead of M3 and M4 by 5 to 7 dB at the band edges. A 50 ohm termination at X costs at least 3 dB. The target was set on a 95th percentile while the row takes every sample.
+     - breaks NF rows
+     - No resistive termination. The NF budget is cascaded per band edge at ss 85 °C, L1 is at least 6 nH, and the target is the largest of 30 samples.
+     - Steps 3 and 6 (pending rows uwb_lna:spec:nf_low_band and nf_high_band).
+   * - R8
+     - The stage budgets added to more than their total, and the current of a mirrored design rises to about 9.8 mA at ff −40 °C with bcs resistors. Fixed gate biases exceed 10 mA.
+     - breaks supply_current
+     - 7.8 mA nominal, every stage a mirror copy of one reference, M2 counted at its worst corner, and the ff −40 °C current printed by the sizer.
+     - Step 3 onward (pending row uwb_lna:spec:supply_current).
+   * - R9
+     - Switching the model's substrate branch off after layout and keeping Magic's lossless capacitance to VSS removes about 0.2 dB of loss per port at 10 GHz and flatters the traps.
+     - optimistic NF after extraction
+     - The own extraction instances each inductor2 with its substrate branch switched off and writes the same branch, with its loss, as explicit elements from the model's own expressions. The spiral metal inside each IND marker is left out of the wiring capacitance, so the coupling is counted once.
+     - The extraction tests (tests/extraction.test) and pex of spiral_test.
+   * - R10
+     - A pending row for a check that has nothing to judge makes signoff fail the row.
+     - breaks CI
+     - Such rows are left out of signoff/pending. The parts they stand for are listed as project rows until their layout exists.
+     - `signoff lock` and every signoff run of CI.
+   * - R11
+     - At VDS = 0 the drain current is zero, gm is numerical noise, and a divide in the control script fails while ngspice still exits 0. Points at leakage level give meaningless ratios. Tcl takes nan as a double.
+     - breaks the tables
+     - Raw ID, gm and gds are written and the ratios formed in Tcl with stated edge rules. Every log is searched for errors and every data file held to its row count.
+     - Step 2 (pending row okanotch:tables).
+   * - R12
+     - An unbounded sweep grid gives tables of about 80 MB a corner and several minutes each.
+     - breaks the CI budget
+     - A fixed grid of about 34,000 points a corner, full tables built on demand and compact tables committed.
+     - Step 2 (pending row okanotch:tables).
+   * - R13
+     - One series trap of quality factor Q leaves about 6.3 dB of rejection at Q = 15 once its loss at 6.1 GHz is held to 3 dB, before any corner spread.
+     - breaks rejection_5g6
+     - The front-end study includes the 5.6 GHz rejection shared between two traps isolated by gain, sized from one C2 parameter, and the sizer prints the rejection against Q.
+     - Step 3 (pending row okanotch:front_end_study).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below. Each was checked by the shortest run or hand calculation named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ngspice puts the 50 ohm source at the corner temperature, so at ss 85 °C a bench that divides by the source's own noise refers NF to 358 K instead of 290 K and reads low. A probe of a matched 50 ohm pad at 85 °C read 3.01 dB that way, against 3.49 dB referred to 290 K, the hand value 1 + 358/290. The same probe showed that ngspice 45 mishandles the resistor's instance parameter temp in noise (temp=16.85 read 3.67 dB), while dtemp gives the hand value.
+     - breaks NF rows
+     - Every noise bench and the sizer refer NF to 290 K. The source resistor carries dtemp equal to 16.85 °C less the corner temperature, and the output noise is divided by 4k·290·50 times the squared gain.
+     - The noise benches of step 6 (pending rows okanotch:nf_reference and okanotch:nf_crosscheck).
+   * - S2
+     - An extraction of wiring capacitance alone misses the leads of a trap. A lead 150 um long and 10 um wide adds about 0.11 nH (Grover's straight-bar expression), which lowers a notch set by L2 = 2.84 nH by 1.9%, and with ss and wcs passives the centre leaves a window of −3.0% to +1.3%. Vias, fingers and lower-metal leads add about 1.7 ohm of loss.
+     - breaks rejection_5g6
+     - The own extraction of every trap cell adds the wiring resistance and the calculated inductance of the leads and ground returns, and the sizer sizes L2 and C2 with both included.
+     - The trap cells of steps 4 and 5 (pending row okanotch:trap_leads).
+
+Findings of the work
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The plan asks for L1 of at least 6 nH (R7) and a self-resonance of at least 14 GHz for every spiral. The inductor model finds no 6 nH spiral within 250 um that reaches 14 GHz. The best, w = 2 um, s = 8 um, d = 74.2 um and nr_r = 6, resonates at 12.97 GHz with a Q of 3.9 at 2.4 GHz, and the drawn L1 of spiral_test resonates at 11.0 GHz with a Q of 8.7. The sidewall capacitance between the outer rings sets the resonance.
+     - breaks the inductor budget
+     - None yet. The front-end study must weigh L1 against its resonance, for instance L1 split into two spirals in series or a smaller L1 with the noise budget recast.
+     - The row srf1 of spiral_test, out of reach with three recorded attempts, and step 3 (pending row okanotch:front_end_study).
+   * - W2
+     - Magic's capacitance for a spiral drawn by the generator is less than half the model's Cox, because the fill-block marker over the spiral takes the fringe out of Magic's result. The own extraction still holds more than half of Magic's capacitance, so signoff's pex passes, but Magic gives no second estimate of Cox for the drawn octagon.
+     - weakens the model check
+     - The model's rule is checked against Magic on square rings without the marker, which agree within 5%.
+     - tests/inductor.test (inductor-cox-magic) and tests/extraction.test (extraction-cox-magic, a listed miss).

@@ -1,0 +1,98 @@
+namespace eval okanotch::ngspice {
+    variable errorPatterns {
+        {(?i)\merror\M}
+        {(?i)\mfatal\M}
+        {(?i)no such vector}
+        {(?i)could not find}
+        {(?i)not available or has zero length}
+        {(?i)unknown (parameter|subckt|model)}
+        {(?i)singular matrix}
+        {(?i)timestep too small}
+        {(?i)\mfailed\M}
+    }
+}
+
+# run one deck in its own folder
+proc okanotch::ngspice::run {folder deck} {
+    global env
+    set kit [okanotch::kit]
+    file mkdir $folder
+    set spiceinit [file join $kit libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "the kit's .spiceinit is missing ($spiceinit)"
+    }
+    set init [okanotch::read $spiceinit]
+    append init "\nset num_threads=1\n"
+    okanotch::write [file join $folder .spiceinit] $init
+    okanotch::write [file join $folder deck.spice] $deck
+
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set saved [array get env PDK]
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice >& deck.log} message]
+    cd $here
+    unset env(PDK)
+    array set env $saved
+
+    set log [okanotch::read [file join $folder deck.log]]
+    if {$status} {
+        error "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    }
+    check $log [file join $folder deck.log]
+    return $log
+}
+
+# search the log whatever the exit status
+proc okanotch::ngspice::check {log where} {
+    variable errorPatterns
+    foreach line [split $log \n] {
+        foreach pattern $errorPatterns {
+            if {[regexp $pattern $line]} {
+                error "ngspice reported an error in $where: [string trim $line]"
+            }
+        }
+    }
+}
+
+# figures printed as name = number
+proc okanotch::ngspice::figures {log {expected {}}} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "ngspice printed $name = $value, which is not a finite number"
+        }
+        dict set figures $name $value
+    }
+    foreach name $expected {
+        if {![dict exists $figures $name]} {
+            error "ngspice printed no figure $name"
+        }
+    }
+    return $figures
+}
+
+# bench with its cells and temperature
+proc okanotch::ngspice::compose {bench includes {temp 27}} {
+    if {![file readable $bench]} {
+        error "no bench $bench"
+    }
+    set lines [split [okanotch::read $bench] \n]
+    set deck [lindex $lines 0]\n
+    foreach path $includes {
+        if {![file readable $path]} {
+            error "no file $path to include in [file tail $bench]"
+        }
+        append deck ".include [file normalize $path]\n"
+    }
+    append deck ".temp $temp\n"
+    append deck [join [lrange $lines 1 end] \n]
+    return $deck
+}

@@ -1,0 +1,38 @@
+package require Tcl 8.6
+
+namespace eval okanotch {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# kit and ngspice set-up
+proc okanotch::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: the kit ihp-sg13g2 is looked up under it"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "no kit ihp-sg13g2 under PDK_ROOT ($env(PDK_ROOT))"
+    }
+    return $kit
+}
+
+# whole files
+proc okanotch::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc okanotch::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+foreach part {main ngspice inductor extract layout} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide okanotch 0.1

@@ -1,0 +1,45 @@
+# okanotch-sizer
+
+okanotch-sizer sizes interference-rejecting wideband LNAs on IHP SG13G2. It is a Tcl package, `okanotch`, together with the LNA it sized, laid out, extracted and signed off. The front end is a common-gate stage whose triode transistor M1 runs at near-zero drain current, so the tool characterises sg13_lv_nmos in triode and weak inversion, predicts the 2.4 GHz and 5.6 GHz notches from Cgs, Cgd and the series inductors, and sizes the noise-cancelling pair for mismatch.
+
+Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator and simulated with the project's lumped model of the kit device inductor2. The first block built is the test cell spiral_test, which proves that path through layout, extraction and sign-off.
+
+## Set-up
+
+On a fresh machine with the EDA tools and the kit installed, two commands set up the project.
+
+```
+apt-get update && apt-get install -y tcl tcllib make git
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+```
+
+The project needs these tools on PATH.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners |
+| `magic` | the spiral generator and Magic's capacitance extraction |
+| `klayout` and a Python with its `klayout` module (`$PYTHON_EXE`) | the IND marks step and the kit's LVS deck |
+| `ngspice` 45 | every simulation, with the kit's OSDI models |
+| `tclsh` 8.6 with tcllib | the tool and its tests |
+
+The kit is ihp-sg13g2 0.3.0 under `$PDK_ROOT`.
+
+## Use
+
+| command | does |
+|---|---|
+| `make` | the main job: builds the spiral test cell, prints its geometry as the kit's LVS deck measures it, and its L, Q and self-resonance at tt |
+| `make test` | everything CI runs: the layouts, the own extraction, every `signoff run`, and the tcltest suite, which ends with a line `N passed, N failed` |
+| `make signoff` | `signoff run` on the spiral test cell alone |
+
+A design is signed off only when `signoff run` ends with the last line SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. That list holds every part of the specification that is not built or not met.
+
+## Documents
+
+| document | content |
+|---|---|
+| doc/spiral.rst | the spiral generator and the test cell spiral_test |
+| doc/inductor_model.rst | the lumped model of inductor2 |
+| doc/extraction.rst | the own extraction of cells with inductors |
+| doc/design_review.rst | the findings of the design reviews, their fixes and what covers them |
