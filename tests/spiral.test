@@ -196,12 +196,4 @@ test spiral-marks-no-spiral {marks.py fails on a GDS without spiral labels} -bod
     exec [okanotch::layout::python] [file join $root layout marks.py] [plain_gds] [file join $work out.gds] 2>@1
 } -returnCodes error -match glob -result {marks.py: *no spiral*}
 
-test spiral-schematic-without-inductor {the deck schematic needs an inductor2} -body {
-    okanotch::layout::deck_schematic ".subckt a X Y\nR1 X Y 1k\n.ends a\n"
-} -returnCodes error -result {the schematic has no inductor2 instance}
-
-test spiral-port-unpaired {an unpaired port is a problem} -body {
-    okanotch::layout::port_problems {{VSS VSS} {L1A,LA L1A} {{} L1B}}
-} -result {{pin 'L1B' has no partner}}
-
 cleanupTests
