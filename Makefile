@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout extract signoff test clean
+.PHONY: all layout extract tables compact-tables benchmark signoff test clean
 
 all: layout extract
 	$(TCLSH) sizer/okanotch spiral
@@ -21,6 +21,16 @@ extract: build/extracted/spiral_test.spice
 
 build/extracted/%.spice: netlist/%.spice models/inductor2.spice sizer/extract.tcl sizer/inductor.tcl
 	$(TCLSH) sizer/okanotch extract $*
+
+# full tables in build/tables, compact ones committed under tables/
+tables:
+	$(TCLSH) sizer/okanotch characterise
+
+compact-tables:
+	$(TCLSH) sizer/okanotch characterise -compact -out tables
+
+benchmark:
+	$(TCLSH) sizer/okanotch benchmark
 
 signoff: layout extract
 	signoff run signoff/spiral_test.toml

@@ -21,7 +21,7 @@ The table holds every finding of the design review of the plan (the document "De
      - With X and Y at the gate level of M4, M1 has little overdrive. Its channel resistance rises from about 75 ohm at tt to 287 ohm at ss 85 °C and 1.14 V, and M1 is off at ss −40 °C.
      - breaks rows
      - X and Y are tied to VSS in DC and the gates of M3 and M4 are AC-coupled and biased from replicas, so M1 runs at VDS = 0 with its gate at VDD.
-     - Step 2, the channel-resistance column of the tables, and step 4, the corners of trap_2g4.
+     - The channel-resistance column of the tables (doc/okanotch.rst), and step 4, the corners of trap_2g4.
    * - R3
      - A symmetric ±2.5% notch window includes cases with 6.3 dB of rejection. Cdb of M2 moves against Cgd, so the MOS part does not offset the MIM at the cap corners, and the trap loss was optimistic. A trim is the same at every corner and cannot narrow the spread.
      - breaks rejection_5g6
@@ -66,12 +66,12 @@ The table holds every finding of the design review of the plan (the document "De
      - At VDS = 0 the drain current is zero, gm is numerical noise, and a divide in the control script fails while ngspice still exits 0. Points at leakage level give meaningless ratios. Tcl takes nan as a double.
      - breaks the tables
      - Raw ID, gm and gds are written and the ratios formed in Tcl with stated edge rules. Every log is searched for errors and every data file held to its row count.
-     - Step 2 (pending row okanotch:tables).
+     - tests/tables.test (the VDS = 0 row, the low-current flag, a NaN cell, a truncated data file and a log with an ngspice error).
    * - R12
      - An unbounded sweep grid gives tables of about 80 MB a corner and several minutes each.
      - breaks the CI budget
-     - A fixed grid of about 34,000 points a corner, full tables built on demand and compact tables committed.
-     - Step 2 (pending row okanotch:tables).
+     - A fixed grid of 32,912 points a set, full tables built on demand and compact tables committed.
+     - The compact tables under tables/, regenerated and compared in CI by tests/tables.test.
    * - R13
      - One series trap of quality factor Q leaves about 6.3 dB of rejection at Q = 15 once its loss at 6.1 GHz is held to 3 dB, before any corner spread.
      - breaks rejection_5g6

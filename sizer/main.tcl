@@ -2,6 +2,8 @@ namespace eval okanotch {
     variable commands {
         extract "CELL ... writes build/extracted/CELL.spice from netlist/CELL.spice"
         spiral  "prints the deck-measured geometry of spiral_test and its L, Q and self-resonance at tt"
+        characterise "?-compact? ?-sets NAMES? ?-out FOLDER? ?-jobs N? ?-kit NAME? writes the sg13_lv_nmos tables"
+        benchmark "times the characterisation against a single-process loop"
     }
 }
 
@@ -16,6 +18,39 @@ proc okanotch::main {args} {
         error [string trimright $usage]
     }
     command_$command {*}[lrange $args 1 end]
+}
+
+proc okanotch::command_characterise {args} {
+    package require cmdline
+    set options {
+        {compact "the compact tables: L = 0.13 um on a 50 mV grid"}
+        {sets.arg "" "corner and temperature sets, such as tt_27C ss_85C"}
+        {out.arg "" "folder of the tables"}
+        {jobs.arg 0 "ngspice runs at once, 0 for the core count"}
+        {kit.arg ihp-sg13g2 "the process kit under PDK_ROOT"}
+    }
+    set arguments $args
+    if {[catch {cmdline::getoptions arguments $options "okanotch characterise"} parsed]} {
+        error $parsed
+    }
+    if {[llength $arguments]} {
+        error "characterise takes no argument [lindex $arguments 0]"
+    }
+    set run [list -compact [dict get $parsed compact] -jobs [dict get $parsed jobs] -out [dict get $parsed out] \
+        -kit [dict get $parsed kit]]
+    if {[dict get $parsed sets] ne ""} {
+        lappend run -sets [dict get $parsed sets]
+    }
+    foreach path [characterise::run {*}$run] {
+        puts "wrote $path"
+    }
+}
+
+proc okanotch::command_benchmark {args} {
+    if {[llength $args]} {
+        error "benchmark takes no arguments"
+    }
+    benchmark::run
 }
 
 proc okanotch::command_extract {args} {

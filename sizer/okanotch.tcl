@@ -5,8 +5,11 @@ namespace eval okanotch {
 }
 
 # kit and ngspice set-up
-proc okanotch::kit {} {
+proc okanotch::kit {{name ihp-sg13g2}} {
     global env
+    if {$name ne "ihp-sg13g2"} {
+        error "kit $name is not supported: okanotch works on ihp-sg13g2 only"
+    }
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set: the kit ihp-sg13g2 is looked up under it"
     }
@@ -31,7 +34,7 @@ proc okanotch::write {path text} {
     close $channel
 }
 
-foreach part {main ngspice inductor extract layout} {
+foreach part {main ngspice inductor extract layout characterise tables benchmark} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

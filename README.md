@@ -32,6 +32,9 @@ The kit is ihp-sg13g2 0.3.0 under `$PDK_ROOT`.
 | `make` | the main job: builds the spiral test cell, prints its geometry as the kit's LVS deck measures it, and its L, Q and self-resonance at tt |
 | `make test` | everything CI runs: the layouts, the own extraction, every `signoff run`, and the tcltest suite, which ends with a line `N passed, N failed` |
 | `make signoff` | `signoff run` on the spiral test cell alone |
+| `make tables` | the full sg13_lv_nmos tables in build/tables |
+| `make compact-tables` | the compact tables committed under tables/ |
+| `make benchmark` | the wall time of the characterisation against a single-process loop |
 
 A design is signed off only when `signoff run` ends with the last line SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. That list holds every part of the specification that is not built or not met.
 
@@ -39,6 +42,7 @@ A design is signed off only when `signoff run` ends with the last line SIGNOFF P
 
 | document | content |
 |---|---|
+| doc/okanotch.rst | the reference manual of the tool |
 | doc/spiral.rst | the spiral generator and the test cell spiral_test |
 | doc/inductor_model.rst | the lumped model of inductor2 |
 | doc/extraction.rst | the own extraction of cells with inductors |
