@@ -1,5 +1,5 @@
 export PDK ?= ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna

@@ -203,7 +203,7 @@ Magic checks Cox. The check draws L1's five rings as squares with the same w, s 
 
 The network of pieces, ``okanotch::inductor::distributed``, checks Cs and the lumping. It follows the symmetric winding from LA to LB in pieces of one octagon side or half a side. Each piece has its partial self inductance, a mutual inductance with every other piece, its DC resistance and a share of the oxide capacitance by length. Facing pieces of adjacent rings are joined by the sidewall capacitance, so this network needs no assumption about the voltage along the winding. At 0.1 GHz its L is 5.744 nH against 5.743 nH from the summation (test inductor-distributed-inductance). Its self-resonance is 9.03 GHz against 9.12 GHz from the lumped model for L1, and 12.53 GHz against 12.97 GHz for w = 2 um, s = 8 um, d = 74.2 um and nr_r = 6 (test inductor-distributed-resonance, limit 10%).
 
-The tests also hold L to Mohan's expression worked by hand, Rdc to 0.011 ohm/sq times ℓ/w worked by hand, and Rdc at 85 °C and −40 °C to TC1.
+The tests also hold L to Mohan's expression and Rdc to 0.011 ohm/sq times ℓ/w, each written out as a hand calculation in the test, and Rdc at 85 °C and −40 °C to TC1.
 
 Limits
 ------

@@ -1,18 +1,4 @@
-namespace eval okanotch::extract {
-    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-}
-
-# spice number with suffix
-proc okanotch::extract::number {text} {
-    variable scale
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*$} $text -> mantissa suffix]} {
-        error "not a SPICE number: $text"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    expr {$mantissa * [dict get $scale [string tolower $suffix]]}
-}
+namespace eval okanotch::extract {}
 
 # subcircuit lines with continuations joined
 proc okanotch::extract::subcircuit {path name} {
@@ -47,34 +33,18 @@ proc okanotch::extract::subcircuit {path name} {
     error "no complete subcircuit $name in $path"
 }
 
-# inductor2 instance to geometry in um
-proc okanotch::extract::geometry {words} {
-    set geometry [dict create]
-    foreach word [lrange $words 5 end] {
-        if {![regexp {^([a-z_]+)=(\S+)$} [string tolower $word] -> key value]} {
-            error "unreadable parameter '$word' on [lindex $words 0]"
-        }
-        switch -- $key {
-            w - s - d { dict set geometry $key [expr {[number $value]*1e6}] }
-            nr_r { dict set geometry $key [number $value] }
-            default { error "unknown parameter $key on [lindex $words 0]" }
-        }
-    }
-    okanotch::inductor::check $geometry
-    return $geometry
-}
-
 # schematic plus explicit substrate branches
 proc okanotch::extract::cell {name schematic output} {
     lassign [subcircuit $schematic $name] ports body
+    set geometries [okanotch::inductor::netlist $schematic]
     set lines [list ".subckt $name [join $ports]"]
     set inductors 0
     foreach words $body {
         set device [string tolower [lindex $words 4]]
         if {[string match -nocase x* [lindex $words 0]] && $device eq "inductor2"} {
             lassign $words instance la lb substrate
-            set model [okanotch::inductor::model [geometry $words]]
             set tag [string range $instance 1 end]
+            set model [okanotch::inductor::model [dict get $geometries $tag]]
             lappend lines "[join $words] sub=0"
             foreach lead [list $la $lb] side {a b} {
                 set node ${tag}_sub$side
@@ -129,7 +99,7 @@ proc okanotch::extract::magic_capacitance {gds cell folder} {
         if {![regexp -nocase {^c\S*\s+\S+\s+\S+\s+(\S+)} $line -> value]} {
             continue
         }
-        set total [expr {$total + [number $value]}]
+        set total [expr {$total + [okanotch::number $value]}]
         incr count
     }
     if {!$count} {

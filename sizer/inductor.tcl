@@ -492,18 +492,6 @@ proc okanotch::inductor::passivity {response} {
 }
 
 # SPICE number with an optional scale suffix
-proc okanotch::inductor::SpiceValue {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-        error "not a SPICE number: \"$text\""
-    }
-    set value [expr {double($number)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
-
 # inductor2 instances of a netlist, geometry in um
 proc okanotch::inductor::netlist {file} {
     if {![file exists $file]} {
@@ -542,7 +530,7 @@ proc okanotch::inductor::netlist {file} {
             if {$key ni {w s d nr_r}} {
                 error "$file: instance X$name has an unknown parameter \"$key\""
             }
-            if {[catch {SpiceValue $value} number]} {
+            if {[catch {okanotch::number $value} number]} {
                 error "$file: instance X$name: $number"
             }
             if {$key ne "nr_r"} {

@@ -182,7 +182,7 @@ proc okanotch::layout::parse_inductors {text} {
             if {$key ni $keys} {
                 error "unknown parameter '$key' in inductor line: $line"
             }
-            set number [spice_number $value]
+            set number [okanotch::number $value]
             if {$key eq "nr_r"} {
                 dict set device $key $number
             } else {
@@ -197,17 +197,6 @@ proc okanotch::layout::parse_inductors {text} {
         lappend devices $device
     }
     return $devices
-}
-
-proc okanotch::layout::spice_number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
-        error "not a SPICE number: $text"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
 }
 
 # relative differences over 1% between a measured and a drawn geometry

@@ -20,6 +20,19 @@ proc okanotch::kit {{name ihp-sg13g2}} {
     return $kit
 }
 
+# SPICE number with an optional scale suffix, nothing after it
+proc okanotch::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "not a SPICE number: \"$text\""
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value*[dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
 # whole files
 proc okanotch::read {path} {
     set channel [open $path r]

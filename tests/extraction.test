@@ -70,15 +70,15 @@ test extraction-substrate-counted-once {without sub=0 the branches would be doub
 
 test extraction-unknown-parameter {an unknown parameter on inductor2 fails} -body {
     okanotch::extract::cell spiral_test [file join $cases extract_unknown_parameter.spice] [file join $work bad.spice]
-} -returnCodes error -result {unknown parameter q on XL1}
+} -returnCodes error -match glob -result {*instance XL1 has an unknown parameter "q"}
 
 test extraction-negative-width {a negative width fails} -body {
     okanotch::extract::cell spiral_test [file join $cases extract_negative_width.spice] [file join $work bad.spice]
 } -returnCodes error -match glob -result {*w*}
 
 test extraction-garbled-number {a value that is no number fails} -body {
-    okanotch::extract::number abc
-} -returnCodes error -result {not a SPICE number: abc}
+    okanotch::number abc
+} -returnCodes error -result {not a SPICE number: "abc"}
 
 test extraction-missing-subcircuit {a schematic without the cell fails} -body {
     okanotch::extract::cell nocell $schematic [file join $work bad.spice]
@@ -89,8 +89,12 @@ test extraction-missing-schematic {a missing schematic fails} -body {
 } -returnCodes error -match glob -result {no schematic *}
 
 test extraction-suffixes {SPICE suffixes scale as ngspice reads them} -body {
-    lmap text {6u 2.1U 120e-6 1meg 3M 40fF 5} {format %.6g [okanotch::extract::number $text]}
+    lmap text {6u 2.1U 120e-6 1meg 3M 40f 5} {format %.6g [okanotch::number $text]}
 } -result {6e-06 2.1e-06 0.00012 1e+06 0.003 4e-14 5}
+
+test extraction-trailing-letters {a number with letters after its suffix fails} -body {
+    okanotch::number 40fF
+} -returnCodes error -result {not a SPICE number: "40fF"}
 
 # The model's Cox of both leads against the capacitance that Magic extracts for the same
 # drawn spiral. A difference over 30% is a listed miss, not a failure of the suite.

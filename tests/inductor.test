@@ -225,7 +225,7 @@ test inductor-cox-magic {the oxide rule, area under the winding plus its two edg
     set magic 0.0
     foreach line [split [okanotch::read $netlist] \n] {
         if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value] && "sub" in [list $a $b]} {
-            set magic [expr {$magic + [okanotch::inductor::SpiceValue $value]}]
+            set magic [expr {$magic + [okanotch::number $value]}]
         }
     }
 

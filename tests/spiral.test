@@ -129,18 +129,7 @@ test spiral-refuse-pcell-d {a d that the kit's PCell would raise to its minimum 
 
 test spiral-netlist-matches-layout {netlist/spiral_test.spice has the geometry of layout/spiral_test.tcl} -body {
     set drawn [okanotch::layout::test_cell_geometry]
-    set found [dict create]
-    foreach line [split [okanotch::read [file join $root netlist spiral_test.spice]] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string equal -nocase [lindex $words 4] inductor2]} continue
-        set geometry [dict create]
-        foreach word [lrange $words 5 end] {
-            regexp {^([a-z_]+)=(\S+)$} $word -> key value
-            set number [okanotch::layout::spice_number $value]
-            dict set geometry $key [expr {$key eq "nr_r" ? $number : $number * 1e6}]
-        }
-        dict set found [string range [lindex $words 0] 1 end] $geometry
-    }
+    set found [okanotch::inductor::netlist [file join $root netlist spiral_test.spice]]
     set differences [list]
     foreach name [lsort [dict keys $drawn]] {
         if {![dict exists $found $name]} {
@@ -174,7 +163,7 @@ test spiral-parse-deck-line {an extracted inductor line is read in um} -body {
 
 test spiral-parse-garbled {a garbled inductor line fails} -body {
     okanotch::layout::parse_inductors "1\$1 LA LB \\\$1 inductor w=6u s=two d=150u nr_r=3\n"
-} -returnCodes error -result {not a SPICE number: two}
+} -returnCodes error -result {not a SPICE number: "two"}
 
 test spiral-parse-incomplete {an inductor line without d fails} -body {
     okanotch::layout::parse_inductors "1\$1 LA LB \\\$1 inductor w=6u s=2u nr_r=3\n"

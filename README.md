@@ -6,11 +6,11 @@ Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator 
 
 ## Set-up
 
-On a fresh machine with the EDA tools and the kit installed, two commands set up the project.
+On a fresh machine with the EDA tools and the kit installed, and PDK_ROOT naming the folder that holds ihp-sg13g2, two commands set up the project.
 
 ```
 apt-get update && apt-get install -y tcl tcllib make git
-export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+export PDK=ihp-sg13g2
 ```
 
 The project needs these tools on PATH.
