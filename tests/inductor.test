@@ -95,7 +95,7 @@ test inductor-greenhouse {the model's L is within 10% of the segment summation} 
     expr {abs($ratio - 1) <= 0.10}
 } -result 1
 
-test inductor-mohan-hand {the model's L is Mohan's octagon expression worked by hand} -body {
+test inductor-mohan-hand {the model's L is Mohan's octagon expression as a hand calculation} -body {
     # w = 8 um, s = 2.1 um, d = 120 um, two turns
     set outer [expr {120 + 2 * 2 * 8 + 2 * 1 * 2.1}]
     set average [expr {(156.2 + 120) / 2}]

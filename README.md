@@ -1,8 +1,8 @@
 # okanotch-sizer
 
-okanotch-sizer sizes interference-rejecting wideband LNAs on IHP SG13G2. It is a Tcl package, `okanotch`, together with the LNA it sized, laid out, extracted and signed off. The front end is a common-gate stage whose triode transistor M1 runs at near-zero drain current, so the tool characterises sg13_lv_nmos in triode and weak inversion, predicts the 2.4 GHz and 5.6 GHz notches from Cgs, Cgd and the series inductors, and sizes the noise-cancelling pair for mismatch.
+okanotch-sizer sizes interference-rejecting wideband LNAs on IHP SG13G2. It is a Tcl package, `okanotch`, and the blocks that it sizes, which are laid out, extracted and signed off here. The front end is a common-gate stage whose triode transistor M1 runs at near-zero drain current, so the tool characterises sg13_lv_nmos in triode and weak inversion, predicts the 2.4 GHz and 5.6 GHz notches from Cgs, Cgd and the series inductors, and sizes the noise-cancelling pair for mismatch.
 
-Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator and simulated with the project's lumped model of the kit device inductor2. The first block built is the test cell spiral_test, which proves that path through layout, extraction and sign-off.
+Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator and simulated with the project's lumped model of the kit device inductor2. Two parts are built so far. The test cell spiral_test proves the spiral's path through layout, extraction and sign-off, and the tables of sg13_lv_nmos cover every cornerMOSlv corner. The LNA itself, its cells and its views are on the pending list.
 
 ## Set-up
 
