@@ -80,13 +80,7 @@ proc okanotch::command_spiral {args} {
     }
 
     # drawn against deck-measured geometry
-    lassign [extract::subcircuit [file join $root netlist $cell.spice] $cell] ports body
-    set drawn {}
-    foreach words $body {
-        if {[string equal -nocase [lindex $words 4] inductor2]} {
-            lappend drawn [lindex $words 0] [extract::geometry $words]
-        }
-    }
+    set drawn [inductor::netlist [file join $root netlist $cell.spice]]
     set measured [layout::inductors $gds]
     if {[llength $measured] != [dict size $drawn]} {
         error "the deck found [llength $measured] inductors in $cell, the schematic has [dict size $drawn]"
@@ -106,7 +100,7 @@ proc okanotch::command_spiral {args} {
             }
         }
         foreach key {w s d nr_r} {
-            puts [format "%-8s %-6s %10.3f %10.3f" $instance $key [dict get $geometry $key] [dict get $best $key]]
+            puts [format "%-8s %-6s %10.3f %10.3f" X$instance $key [dict get $geometry $key] [dict get $best $key]]
         }
     }
 

@@ -96,6 +96,13 @@ test extraction-trailing-letters {a number with letters after its suffix fails} 
     okanotch::number 40fF
 } -returnCodes error -result {not a SPICE number: "40fF"}
 
+test extraction-main-job {the main job prints the drawn and measured geometry and the figures at tt} -body {
+    exec make -C $root layout extract 2>@1
+    set output [exec tclsh [file join $root sizer okanotch] spiral]
+    list [regexp -line {^XL1\s+d\s+111\.200\s+111\.200$} $output] [regexp -line {^XL2\s+nr_r\s+2\.000\s+2\.000$} $output] \
+        [regexp -line {^srf1_ghz\s+\d+\.\d+$} $output] [regexp -line {^q2_5g6\s+\d+\.\d+$} $output]
+} -result {1 1 1 1}
+
 # The model's Cox of both leads against the capacitance that Magic extracts for the same
 # drawn spiral. A difference over 30% is a listed miss, not a failure of the suite.
 test extraction-cox-magic {the model's Cox is within 30% of Magic's capacitance for L1} -body {
