@@ -1,6 +1,6 @@
 export PDK ?= ihp-sg13g2
 export PDK_ROOT
-PYTHON_EXE ?= python3
+export PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

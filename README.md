@@ -19,7 +19,7 @@ The project needs these tools on PATH.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners |
 | `magic` | the spiral generator and Magic's capacitance extraction |
-| `klayout` and a Python with its `klayout` module (`$PYTHON_EXE`) | the IND marks step and the kit's LVS deck |
+| `klayout` and a Python with its `klayout` module (`$PYTHON_EXE`, which make sets to python3 where it is unset) | the IND marks step and the kit's LVS deck |
 | `ngspice` 45 | every simulation, with the kit's OSDI models |
 | `tclsh` 8.6 with tcllib | the tool and its tests |
 
