@@ -21,7 +21,7 @@ proc okanotch::benchmark::loop_deck {name plan} {
             "XM$index drain$index gate 0 0 $device w=${width}u l=${length}u" \
             "Hcurrent$index current$index 0 Vdrain$index 1"
     }
-    lappend lines ".control" "set num_threads=1" "set appendwrite" "set wr_singlescale" \
+    lappend lines ".control" "set appendwrite" "set wr_singlescale" \
         "foreach vds [dict get $plan vds]"
     for {set i 1} {$i <= $index} {incr i} {
         lappend lines "  alter Vdrain$i dc = \$vds"
@@ -63,19 +63,9 @@ proc okanotch::benchmark::run {} {
 
     # the same set as one loop in one process
     set folder [file join $work loop]
-    file mkdir $folder
-    file copy [file join [okanotch::kit] libs.tech ngspice .spiceinit] $folder
-    okanotch::write [file join $folder deck.spice] [loop_deck tt_27C $plan]\n
-    set here [pwd]
-    cd $folder
     set start [clock milliseconds]
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1} message]
+    okanotch::ngspice::run $folder [loop_deck tt_27C $plan]
     set loop [expr {([clock milliseconds] - $start)/1000.0}]
-    cd $here
-    if {$status} {
-        error "the single-process loop failed: $message"
-    }
-    okanotch::ngspice::check [okanotch::read [file join $folder deck.log]] [file join $folder deck.log]
     set rows [llength [split [string trim [okanotch::read [file join $folder loop.txt]]] \n]]
     if {$rows != $perSet} {
         error "the single-process loop wrote $rows points, expected $perSet"

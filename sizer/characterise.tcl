@@ -79,7 +79,6 @@ proc okanotch::characterise::deck {name length vgs vds} {
         "XMa drain_a gate_a 0 0 $device $instance" \
         "XMb drain_b gate_b 0 0 $device $instance" \
         ".control" \
-        "set num_threads=1" \
         "set appendwrite" \
         "set wr_singlescale" \
         "set wr_vecnames=false" \
@@ -152,19 +151,7 @@ proc okanotch::characterise::row {vgs vds length values} {
 
 # one ngspice run: deck, folder and expected rows
 proc okanotch::characterise::start {name length plan folder} {
-    set vgs [dict get $plan vgs]
-    set vds [dict get $plan vds]
-    file delete -force $folder
-    file mkdir $folder
-    set spiceinit [file join [okanotch::kit] libs.tech ngspice .spiceinit]
-    if {![file readable $spiceinit]} {
-        error "the kit's .spiceinit is missing ($spiceinit)"
-    }
-    file copy $spiceinit [file join $folder .spiceinit]
-    okanotch::write [file join $folder deck.spice] [deck $name $length $vgs $vds]\n
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
+    okanotch::ngspice::prepare $folder [deck $name $length [dict get $plan vgs] [dict get $plan vds]]
     set here [pwd]
     cd $folder
     set channel [open "|env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1" r]

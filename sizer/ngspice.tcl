@@ -12,37 +12,38 @@ namespace eval okanotch::ngspice {
     }
 }
 
-# run one deck in its own folder
-proc okanotch::ngspice::run {folder deck} {
-    global env
-    set kit [okanotch::kit]
-    file mkdir $folder
-    set spiceinit [file join $kit libs.tech ngspice .spiceinit]
+# run folder with the kit's .spiceinit and the deck
+proc okanotch::ngspice::prepare {folder deck} {
+    set spiceinit [file join [okanotch::kit] libs.tech ngspice .spiceinit]
     if {![file readable $spiceinit]} {
         error "the kit's .spiceinit is missing ($spiceinit)"
     }
-    set init [okanotch::read $spiceinit]
-    append init "\nset num_threads=1\n"
-    okanotch::write [file join $folder .spiceinit] $init
-    okanotch::write [file join $folder deck.spice] $deck
-
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set saved [array get env PDK]
-    set env(PDK) ihp-sg13g2
+    file delete -force $folder
+    file mkdir $folder
+    okanotch::write [file join $folder .spiceinit] "[okanotch::read $spiceinit]\nset num_threads=1\n"
+    okanotch::write [file join $folder deck.spice] $deck\n
+}
+
+# run one deck in its own folder
+proc okanotch::ngspice::run {folder deck} {
+    prepare $folder $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.spice >& deck.log} message]
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1} message]
     cd $here
-    unset env(PDK)
-    array set env $saved
 
-    set log [okanotch::read [file join $folder deck.log]]
+    set path [file join $folder deck.log]
     if {$status} {
         error "ngspice failed in $folder: [lindex [split $message \n] 0]"
     }
-    check $log [file join $folder deck.log]
+    if {![file readable $path]} {
+        error "ngspice wrote no log in $folder"
+    }
+    set log [okanotch::read $path]
+    check $log $path
     return $log
 }
 
