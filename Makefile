@@ -5,14 +5,14 @@ TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout extract tables compact-tables benchmark signoff test clean
+.PHONY: all layout extract tables compact-tables benchmark fastcap signoff test clean
 
 all: layout extract
 	$(TCLSH) sizer/okanotch spiral
 
 layout: build/gds/spiral_test.gds
 
-build/gds/spiral_test.gds: layout/spiral.tcl layout/spiral_test.tcl layout/marks.py
+build/gds/spiral_test.gds: layout/spiral.tcl layout/spiral_test.tcl layout/marks.py netlist/spiral_test.spice sizer/inductor.tcl
 	mkdir -p build/gds
 	$(MAGIC) layout/spiral_test.tcl < /dev/null
 	$(PYTHON_EXE) layout/marks.py build/gds/spiral_test_magic.gds $@
@@ -31,6 +31,11 @@ compact-tables:
 
 benchmark:
 	$(TCLSH) sizer/okanotch benchmark
+
+# FastCap2 solves outside CI, committed as tables/fastcap_spirals.csv and tables/fastcap_sidewall.csv
+fastcap:
+	$(TCLSH) sizer/okanotch fastcap -sidewall
+	$(TCLSH) sizer/okanotch fastcap -refine
 
 signoff: layout extract
 	signoff run signoff/spiral_test.toml

@@ -36,7 +36,7 @@ The table holds every finding of the design review of the plan (the document "De
      - The kit's LVS deck counts turns as separate TopMetal2 pieces and measures the diameter from the core's extent, so a plain spiral with one underpass is read with the wrong turns and a zero diameter, and LVS fails on every inductor cell.
      - breaks LVS of every inductor cell
      - The own generator draws a symmetric octagon with one TopMetal2 ring per turn, TopMetal1 crossovers and both leads on one side. inductor2 is instanced with three terminals.
-     - The deck round-trip tests of the generator (tests/spiral.test), and lvs of spiral_test.
+     - lvs of spiral_test, which holds the smallest geometry that the generator accepts, one 250 um across and one sized from a target (signoff run signoff/spiral_test.toml).
    * - R6
      - With a reactive Y node the ratio that nulls M1's noise is near quadrature and changes sign across the notch, so no balanced point exists and 0.3 to 1.5 dB of NF is lost.
      - costs NF margin
@@ -116,12 +116,52 @@ Findings of the work
      - Fix
      - Covered by
    * - W1
-     - The plan asks for L1 of at least 6 nH (R7) and a self-resonance of at least 14 GHz for every spiral. The inductor model finds no 6 nH spiral within 250 um that reaches 14 GHz. The best, w = 2 um, s = 8 um, d = 74.2 um and nr_r = 6, resonates at 12.97 GHz with a Q of 3.9 at 2.4 GHz, and the drawn L1 of spiral_test resonates at 11.0 GHz with a Q of 8.7. The sidewall capacitance between the outer rings sets the resonance.
+     - The plan asks for L1 of at least 6 nH (R7) and a self-resonance of at least 14 GHz for every spiral. ``okanotch inductor -l 6n -f 2.4g -srf 14g`` refuses the target, because no 6 nH spiral of its grid within 250 um reaches 14 GHz in the model. The highest, w = 2 um, s = 12 um, d = 69.01 um and nr_r = 6, resonates at 12.87 GHz with a Q of 3.4 at 2.4 GHz, and the drawn L1 of spiral_test resonates at 9.72 GHz with a Q of 8.5. The sidewall capacitance between the outer rings sets the resonance, and FastCap2 put it 1.2 to 1.9 times higher than the model first had it (V1).
      - breaks the inductor budget
      - None yet. The front-end study must weigh L1 against its resonance, for instance L1 split into two spirals in series or a smaller L1 with the noise budget recast.
      - The row srf1 of spiral_test, out of reach with three recorded attempts, and step 3 (pending row okanotch:front_end_study).
    * - W2
      - Magic's capacitance for a spiral drawn by the generator is less than half the model's Cox, because the fill-block marker over the spiral takes the fringe out of Magic's result. The own extraction still holds more than half of Magic's capacitance, so signoff's pex passes, but Magic gives no second estimate of Cox for the drawn octagon.
      - weakens the model check
-     - The model's rule is checked against Magic on square rings without the marker, which agree within 5%.
-     - tests/inductor.test (inductor-cox-magic) and tests/extraction.test (extraction-cox-magic, a listed miss).
+     - FastCap2 is the second estimate of Cox and Cs for the drawn spirals (doc Inductor model, section FastCap2). The Magic case stays as a listed miss.
+     - tests/fastcap.test (fastcap-model-*), tests/inductor.test (inductor-cox-magic) and tests/extraction.test (extraction-cox-magic, a listed miss).
+
+Review of the step 3 change
+---------------------------
+
+The second turn of the design review read the split of step 3 into three parts. The rows below are its findings in the project's terms. Only the inductor rows are covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Read as the static capacitance between the two halves, Cs of a spiral is about four times too large, because neighbouring rings belong to opposite halves and carry only part of the lead voltage between them.
+     - moves every self-resonance
+     - The solver cuts the spiral into path segments, applies a linear voltage profile and takes Cs from the stored energy. The model's sidewall coefficient was replaced by a fit to FastCap2 solves of parallel TopMetal2 lines, and its crossover and lead-end terms follow the same voltage rule.
+     - tests/fastcap.test (fastcap-two-rings, fastcap-energy-hand, fastcap-model-*), tables/fastcap_spirals.csv and tables/fastcap_sidewall.csv.
+   * - V2
+     - Adding the conductor thicknesses that the ITF embeds in the dielectric above them puts TopMetal2 15.8 um over the substrate instead of 11.23 um, which lowers its capacitance to ground by 17%.
+     - weakens the model check
+     - The stack builder puts each conductor's lower face at the sum of the dielectric thicknesses below it, from the base of the diffusion layer.
+     - tests/fastcap.test (fastcap-stack-heights, against the kit's EM cross-section).
+   * - V3
+     - Cdb of sg13_lv_nmos does not split into a per-finger and a per-device part, because the kit's subcircuit treats odd and even finger counts differently.
+     - moves the 5.6 GHz notch
+     - The tables carry finger counts of both parities, or Cdb from the subcircuit's own expressions.
+     - Step 3, second part (pending row okanotch:notch_prediction).
+   * - V4
+     - A trap_5g6 cell fixed before the study chose the arrangement would set the MIM share of Ceq2 outside its bounds.
+     - breaks rejection_5g6 or the faults check
+     - The traps of the notch prediction are benches. The cell schematics follow the choice.
+     - Step 3, third part (pending row okanotch:front_end_study).
+   * - V5
+     - A converged FastCap2 solve does not fit CI.
+     - breaks the CI budget
+     - ``make fastcap`` solves outside CI and commits generated tables. CI reruns one coarse spiral and one pair of lines against their rows.
+     - tests/fastcap.test (fastcap-coarse-table, fastcap-sidewall-table).

@@ -18,7 +18,11 @@ Commands
    * - ``okanotch extract CELL ...``
      - writes the own extraction build/extracted/CELL.spice (doc/extraction.rst)
    * - ``okanotch spiral``
-     - prints the deck-measured geometry of spiral_test and its L, Q and self-resonance at tt
+     - prints the model's L, Q and self-resonance of every spiral of spiral_test at 27 °C, the main job
+   * - ``okanotch inductor -l L -f F ?-srf F? ?-outer UM?``
+     - sizes a spiral for a target inductance at a frequency (Inductor sizing, below)
+   * - ``okanotch fastcap``
+     - prints the FastCap2 capacitances of the test cell's spirals beside the model's (doc/inductor_model.rst)
    * - ``okanotch benchmark``
      - times the characterisation against a single-process loop
 
@@ -221,3 +225,48 @@ One run of ``make benchmark`` on an 8-core machine printed the figures below. Th
      - 2,020
 
 The loop took 1.98 times the pool's wall time. For each process it is the faster of the two: it solves the four lengths in one operating point and needs no ac run, where the pool spends 33 process-seconds on the set. The pool is chosen for its Y-parameter capacitances, which the loop's operating point leaves without the overlap parts.
+
+Inductor sizing
+---------------
+
+``okanotch inductor`` returns the spiral of best Q at a frequency among the geometries whose inductance there is within 1% of the target, whose outer diameter is within the bound, and whose self-resonance is at or above the bound. L, Q and the self-resonance are those of the inductor model at 27 °C with LB and the substrate grounded, the figures of ``okanotch::inductor::oneport``. L is Im(Z)/ω at the frequency, so it includes the rise of the reactance towards the self-resonance.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+     - Default
+   * - -l L
+     - target inductance, a SPICE number such as 2.8n
+     - required
+   * - -f F
+     - frequency of the target and of Q, such as 5.6g
+     - required
+   * - -srf F
+     - least self-resonance
+     - 0
+   * - -outer UM
+     - largest outer diameter in um
+     - 250
+
+The search runs on the generator's grid. It takes nr_r from 1 to 10, w from 2 to 18 um in 1 um steps and 20, 22 and 25 um, and s of 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8, 10 and 12 um. For each such triple d runs from the least inner diameter that the generator draws up to the largest that fits the outer diameter, on the 10 nm grid. Both ends of that range are evaluated, and each triple whose L crosses the target gets up to eight rounds of regula falsi steps on d (the Illinois variant). A round is one batch of ngspice decks with 50 inductor2 instances each, at most three running at once, and a triple stops at 0.1% from the target. The self-resonance comes from one sweep in 20 MHz steps up to 40 GHz over the geometries that meet the target. A geometry with no zero in that sweep is reported as above 40 GHz. The search refuses a grid that could need more than 25,000 geometries before it runs anything.
+
+A target that no geometry meets is refused with the numbers that show why. When the self-resonance bound is out of reach, the message gives the highest self-resonance found at the target L and its geometry. When L itself is out of reach, it gives the nearest L on each side.
+
+.. list-table:: Results of ``okanotch inductor`` with the corrected model
+   :header-rows: 1
+
+   * - Target
+     - Result
+   * - 2.8 nH at 5.6 GHz, -srf 14g
+     - w = 17 um, s = 2 um, d = 131.07 um, nr_r = 3, L 2.799 nH, Q 17.81, self-resonance 14.04 GHz, outer diameter 241.1 um, 3310 geometries in 7.8 s
+   * - 6 nH at 2.4 GHz, -srf 14g
+     - refused, the highest self-resonance at 6 nH is 12.87 GHz (w = 2 um, s = 12 um, d = 69.01 um, nr_r = 6, Q 3.44)
+   * - 6 nH at 2.4 GHz, -srf 10.6g
+     - w = 7 um, s = 8 um, d = 111.88 um, nr_r = 5, L 6.000 nH, Q 9.22, self-resonance 10.75 GHz, outer diameter 245.9 um
+
+The 2.8 nH spiral is drawn in spiral_test as LNOTCH. With the model before its Cs was corrected (doc Inductor model, section FastCap2), the same target gave w = 18 um, s = 2 um, d = 134 um and nr_r = 3 with a self-resonance of 15.23 GHz, which resonates at 13.6 GHz in the corrected model.
+
+tests/target.test holds a bound just past the reach of a narrowed search (refused) and just under it (accepted), the choice between two candidates in both orders, candidates just past the self-resonance and outer-diameter bounds, garbled targets, and L, Q and the self-resonance of the 2.8 nH result against a separate ``oneport`` run.
+

@@ -1,7 +1,7 @@
 Spiral generator
 ================
 
-Every inductor of the project is a symmetric octagonal spiral drawn in Magic by layout/spiral.tcl and measured back by the kit's KLayout LVS deck as the device inductor2. The test cell spiral_test holds two of them.
+Every inductor of the project is a symmetric octagonal spiral drawn in Magic by layout/spiral.tcl, which the kit's KLayout LVS deck reads as the device inductor2. The test cell spiral_test holds every geometry that the generator must be shown to draw, and signoff's drc and lvs judge it.
 
 Design
 ------
@@ -56,12 +56,43 @@ The geometry is a dict in um with exactly the keys w, s, d and nr_r. spiral::dra
      - build/gds/spiral_test.gds, through build/gds/spiral_test_magic.gds
    * - okanotch::layout::spiral GEOMETRY ?NAME?
      - a lone spiral, build/layout/spiral/NAME/NAME.gds
-   * - okanotch::layout::inductors GDS ?TOPCELL?
-     - the inductors that the deck extracts (net-only run), as {w s d nr_r} in um
    * - okanotch::layout::least_diameter W S NR_R
      - the least d that the generator draws
 
-The first command of layout/spiral_test.tcl sets the geometry of L1 and L2. netlist/spiral_test.spice must carry the same values, which tests/spiral.test checks. In the cell, each lead goes down through a TopVia2 array to a TopMetal1 stub labelled L1A, L1B, L2A or L2B. A ptap below each spiral sits on one Metal1 bar labelled VSS, so the pwell around the marker, and with it each spiral's substrate terminal, is VSS.
+layout/spiral_test.tcl reads the geometry of every spiral from the inductor2 instances of netlist/spiral_test.spice, so the schematic is the only place where a geometry is written. Instance XNAME is drawn with its leads on the ports NAMEA and NAMEB. Each lead goes down through a TopVia2 array to a TopMetal1 stub that carries the port label. A ptap below each spiral sits on one Metal1 bar labelled VSS, so the pwell around the marker, and with it each spiral's substrate terminal, is VSS.
+
+Test cell
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - w, s, d (um), nr_r
+     - Outer diameter (um)
+     - Reason
+   * - XL1
+     - 5, 4, 111.2, 5
+     - 193.2
+     - the first cut of the 2.4 GHz trap inductor, 6 nH
+   * - XL2
+     - 8, 2.1, 110, 2
+     - 146.2
+     - a 1 nH spiral
+   * - XLSMALL
+     - 2, 2, 10.47, 1
+     - 14.5
+     - the smallest geometry that the generator accepts
+   * - XLWIDE
+     - 8, 2.1, 193.6, 3
+     - 250.0
+     - the largest outer diameter that the plan allows
+   * - XLNOTCH
+     - 18, 2, 134, 3
+     - 250.0
+     - sized by ``okanotch inductor -l 2.8n -f 5.6g -srf 14g`` for the best Q at 5.6 GHz with a self-resonance of at least 14 GHz
+
+The testbench benches/spiral_test_zin.spice drives LA of each spiral with LB and the substrate grounded, which gives the input impedance of Y11 with the far port shorted. It prints L at 2.4 GHz (LNOTCH at 5.6 GHz), Q at 2.4 and 5.6 GHz and the first zero of the reactance. It runs .ac rather than .sp, because ngspice 45's .sp took 1.4 s for six ports and 94 s for eight ports at 1000 points. signoff/spiral_test.toml holds the rows. ``okanotch spiral``, the main job, prints the model's figures for every spiral of the schematic at 27 °C.
 
 Limits
 ------
@@ -113,4 +144,4 @@ The figures come from okanotch::layout::least_diameter. The kit's PCell raises a
 LVS
 ---
 
-signoff's lvs hands a cell with an inductor to the kit's KLayout deck, which reads each spiral as an inductor2 with its w, s, d and nr_r. spiral_test passes it (signoff run signoff/spiral_test.toml). Each lead carries the deck's IND text, LA or LB, on the IND pin, and the port label on the TopMetal1 stub in the top cell. The project runs no LVS of its own.
+signoff's lvs hands a cell with an inductor to the kit's KLayout deck, which reads each spiral as an inductor2 with its w, s, d and nr_r and compares them with the schematic. spiral_test passes it with all five spirals (``signoff run signoff/spiral_test.toml``). Each lead carries the deck's IND text, LA or LB, on the IND pin, and the port label on the TopMetal1 stub in the top cell. The project runs no LVS of its own and does not read the deck's output.

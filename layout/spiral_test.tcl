@@ -1,13 +1,11 @@
-set inductors {
-    L1 {w 5 s 4 d 111.2 nr_r 5}
-    L2 {w 8 s 2.1 d 110 nr_r 2}
-}
-
-# The geometry above must equal netlist/spiral_test.spice (tests/spiral.test compares them).
-
 if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root layout spiral.tcl]
+    lappend auto_path [file join $root sizer]
+    package require okanotch
+
+    # instance XNAME joins the ports NAMEA and NAMEB
+    set inductors [okanotch::inductor::netlist [file join $root netlist spiral_test.spice]]
     set gds [file join $root build gds spiral_test_magic.gds]
     file mkdir [file dirname $gds]
 

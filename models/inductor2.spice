@@ -14,7 +14,10 @@
 .func ind2_lint(w,s,d,n) {1.25663706e-6*3e-6*ind2_length(w,s,d,n)/w}
 
 * capacitance across the leads
-.func ind2_sidewall(s) {227.323e-18/(s + 1.893e-6)}
+* The sidewall coupling of two TopMetal2 lines is a fit to FastCap2 solves of
+* four parallel lines over the kit's stack (tables/fastcap_sidewall.csv),
+* (682 + 48.6 ln w)/(s + 2.02)^1.425 aF/um with w and s in um.
+.func ind2_sidewall(w,s) {1e-12*(682 + 48.6*ln(w*1e6))/pwr(s*1e6 + 2.02, 1.425)}
 .func ind2_sum2(m) {m*(m + 1)*(2*m + 1)/6}
 .func ind2_sum3(m) {m*m*(m + 1)*(m + 1)/4}
 .func ind2_sum4(m) {m*(m + 1)*(2*m + 1)*(3*m*m + 3*m - 1)/30}
@@ -23,8 +26,12 @@
 + + 4*(d - s)*(d - s)*(w + s)*ind2_sum3(n - 1)
 + + 5*(d - s)*(w + s)*(w + s)*ind2_sum4(n - 1)
 + + 2*(w + s)*(w + s)*(w + s)*ind2_sum5(n - 1)}
-.func ind2_cs(w,s,d,n) {(n - 1)*w*w*12.965e-6
-+ + ind2_sidewall(s)*3.3137085*ind2_gaps(w,s,d,n)/((n*(d + w + (n - 1)*(w + s)))*(n*(d + w + (n - 1)*(w + s))))}
+.func ind2_crossings(w,s,d,n) {(d - s)*(d - s)*ind2_sum2(n - 1)
++ + 2*(d - s)*(w + s)*ind2_sum3(n - 1)
++ + (w + s)*(w + s)*ind2_sum4(n - 1)}
+.func ind2_cs(w,s,d,n) {(ind2_sidewall(w,s)*3.3137085*ind2_gaps(w,s,d,n) + w*w*12.965e-6*ind2_crossings(w,s,d,n))
++ /((n*(d + w + (n - 1)*(w + s)))*(n*(d + w + (n - 1)*(w + s))))
++ + ind2_sidewall(w,s)*w}
 
 * substrate branch of each lead
 .func ind2_cox(w,s,d,n) {0.5*(3.233e-6*0.82842712*(ind2_dout(w,s,d,n)*ind2_dout(w,s,d,n) - d*d)

@@ -102,10 +102,14 @@ proc okanotch::inductor::model {geometry args} {
     set temperature [dict get $options -temp]
     variable library
 
-    set names {l cs cox csub rsub length area}
+    set names {l cs cox csub rsub length area sidewall}
     set deck [list "inductor2 model evaluation" ".include \"$library\"" [Parameters $geometry]]
     foreach name $names {
-        lappend deck "V$name $name 0 {ind2_$name\(w,s,d,n)}"
+        if {$name eq "sidewall"} {
+            lappend deck "V$name $name 0 {ind2_sidewall(w,s)}"
+        } else {
+            lappend deck "V$name $name 0 {ind2_$name\(w,s,d,n)}"
+        }
     }
     lappend deck \
         "X1 la 0 0 [Instance $geometry 0]" \
@@ -592,8 +596,9 @@ proc okanotch::inductor::Path {geometry} {
 # the winding as a network of pieces, one-port response like oneport
 # Every piece has its partial self inductance, a mutual inductance with every
 # other piece, its DC resistance and a share of the oxide capacitance by
-# length. Facing pieces of adjacent rings are joined by the sidewall
-# capacitance. The substrate is one Rsub parallel Csub for the whole spiral.
+# length. Facing pieces of adjacent rings are joined by the model's sidewall
+# capacitance, and the ring ends at the lead gap by the same coefficient over
+# w. The substrate is one Rsub parallel Csub for the whole spiral.
 proc okanotch::inductor::distributed {geometry args} {
     variable thickness
     check $geometry
@@ -652,7 +657,7 @@ proc okanotch::inductor::distributed {geometry args} {
     }
 
     # sidewall capacitance, half at each end of the facing pieces
-    set sidewall [expr {227.323e-18 / (($s + 1.893) * 1e-6)}]
+    set sidewall [dict get $values sidewall]
     set c 0
     for {set i 0} {$i < $count} {incr i} {
         for {set j 0} {$j < $count} {incr j} {
@@ -669,6 +674,9 @@ proc okanotch::inductor::distributed {geometry args} {
             }
         }
     }
+
+    # ring ends facing across the lead gap
+    lappend lines "Cend la 0 [format %.12g [expr {$sidewall * $w * 1e-6}]]"
 
     lappend lines \
         "V1 la 0 dc 0 ac 1" \

@@ -1,9 +1,11 @@
 namespace eval okanotch {
     variable commands {
         extract "CELL ... writes build/extracted/CELL.spice from netlist/CELL.spice"
-        spiral  "prints the deck-measured geometry of spiral_test and its L, Q and self-resonance at tt"
+        spiral  "prints the model's L, Q and self-resonance of the spirals of spiral_test at tt"
         characterise "?-compact? ?-sets NAMES? ?-out FOLDER? ?-jobs N? ?-kit NAME? writes the sg13_lv_nmos tables"
         benchmark "times the characterisation against a single-process loop"
+        inductor "-l L -f F ?-srf F? ?-outer UM? sizes a spiral for a target inductance at a frequency"
+        fastcap "?-refine? ?-geometry DICT? solves the spiral capacitances with FastCap2 against the model"
     }
 }
 
@@ -70,49 +72,24 @@ proc okanotch::command_spiral {args} {
     if {[llength $args]} {
         error "spiral takes no arguments"
     }
-    set cell spiral_test
-    set gds [file join $root build gds $cell.gds]
-    set extracted [file join $root build extracted $cell.spice]
-    foreach path [list $gds $extracted] {
-        if {![file readable $path]} {
-            error "no [file tail $path]: run make layout extract first"
+    set schematic [file join $root netlist spiral_test.spice]
+    puts "spiral_test, model at tt 27 C, far lead and substrate grounded ([file join netlist spiral_test.spice])"
+    puts [format "%-9s %-30s %7s %8s %8s %6s %6s %8s" instance geometry outer L2g4/nH L5g6/nH Q2g4 Q5g6 SRF/GHz]
+    dict for {instance geometry} [inductor::netlist $schematic] {
+        set stop 100e9
+        set response [inductor::oneport $geometry -stop $stop -points 2000]
+        set low [inductor::at $response 2.4e9]
+        set high [inductor::at $response 5.6e9]
+        if {[catch {inductor::srf $response} srf]} {
+            set resonance [format ">%.0f" [expr {$stop/1e9}]]
+        } else {
+            set resonance [format %.2f [expr {$srf/1e9}]]
         }
-    }
-
-    # drawn against deck-measured geometry
-    set drawn [inductor::netlist [file join $root netlist $cell.spice]]
-    set measured [layout::inductors $gds]
-    if {[llength $measured] != [dict size $drawn]} {
-        error "the deck found [llength $measured] inductors in $cell, the schematic has [dict size $drawn]"
-    }
-    puts [format "%-8s %-6s %10s %10s" instance key drawn deck]
-    dict for {instance geometry} $drawn {
-        set best ""
-        set bestError Inf
-        foreach candidate $measured {
-            set error 0.0
-            foreach key {w s d nr_r} {
-                set error [expr {$error + abs([dict get $candidate $key] - [dict get $geometry $key])}]
-            }
-            if {$error < $bestError} {
-                set bestError $error
-                set best $candidate
-            }
-        }
-        foreach key {w s d nr_r} {
-            puts [format "%-8s %-6s %10.3f %10.3f" X$instance $key [dict get $geometry $key] [dict get $best $key]]
-        }
-    }
-
-    # L, Q and self-resonance at tt
-    set bench [file join $root benches ${cell}_sp.spice]
-    set deck [ngspice::compose $bench [list [file join $root models inductor2.spice] $extracted] 27]
-    set log [ngspice::run [file join $root build spiral $cell tt] $deck]
-    set names {l1_nh q1_2g4 q1_5g6 srf1_ghz l2_nh q2_2g4 q2_5g6 srf2_ghz}
-    set figures [ngspice::figures $log $names]
-    puts ""
-    puts "tt 27 C, extracted netlist, [file tail $bench]"
-    foreach name $names {
-        puts [format "%-10s %8.3f" $name [dict get $figures $name]]
+        dict with geometry {}
+        set outer [expr {$d + 2*$nr_r*$w + 2*($nr_r - 1)*$s}]
+        puts [format "%-9s %-30s %7.1f %8.3f %8.3f %6.2f %6.2f %8s" X$instance \
+            [format "w=%g s=%g d=%g nr_r=%g" $w $s $d $nr_r] $outer \
+            [expr {[dict get $low l]*1e9}] [expr {[dict get $high l]*1e9}] \
+            [dict get $low q] [dict get $high q] $resonance]
     }
 }

@@ -47,7 +47,7 @@ proc okanotch::write {path text} {
     close $channel
 }
 
-foreach part {main ngspice inductor extract layout characterise tables benchmark} {
+foreach part {main ngspice inductor target fastcap extract layout characterise tables benchmark} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -31,8 +31,8 @@ test extraction-writes {each inductor2 gets sub=0 and six explicit elements} -bo
     set count [okanotch::extract::cell spiral_test $schematic $extracted]
     set text [okanotch::read $extracted]
     list $count [regexp -all -line {inductor2 .* sub=0$} $text] \
-        [regexp -all -line {^[CR]L[12]_(ox|sub)[ab] } $text]
-} -result {2 2 12}
+        [regexp -all -line {^[CR]L[0-9A-Z]+_(ox|sub)[ab] } $text]
+} -result {5 5 30}
 
 test extraction-values {explicit elements carry the model's values for their own spiral} -body {
     set result {}
@@ -46,20 +46,21 @@ test extraction-values {explicit elements carry the model's values for their own
 } -result {1 1 1 1 1 1}
 
 test extraction-same-twoport {the extracted netlist simulates as the schematic with its substrate branches} -body {
-    set bench [file join $root benches spiral_test_sp.spice]
+    set bench [file join $root benches spiral_test_zin.spice]
     set model [file join $root models inductor2.spice]
-    set names {l1_nh l2_nh q1_2g4 q1_5g6 q2_2g4 q2_5g6 srf1_ghz srf2_ghz}
+    set names {l1_nh l2_nh lsmall_nh lwide_nh lnotch_nh q1_2g4 q1_5g6 q2_2g4 q2_5g6 qsmall_5g6 qwide_2g4 qwide_5g6
+        qnotch_5g6 srf1_ghz srf2_ghz srfwide_ghz srfnotch_ghz}
     set schematicFigures [okanotch::ngspice::figures [okanotch::ngspice::run [file join $work schematic] \
         [okanotch::ngspice::compose $bench [list $model $schematic] 85]] $names]
     set extractedFigures [okanotch::ngspice::figures [okanotch::ngspice::run [file join $work extracted] \
         [okanotch::ngspice::compose $bench [list $model $extracted] 85]] $names]
     lmap name $names {near [dict get $extractedFigures $name] [dict get $schematicFigures $name] 1e-4}
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test extraction-substrate-counted-once {without sub=0 the branches would be doubled, which the bench sees} -body {
     set doubled [file join $work doubled.spice]
     okanotch::write $doubled [string map {" sub=0" ""} [okanotch::read $extracted]]
-    set bench [file join $root benches spiral_test_sp.spice]
+    set bench [file join $root benches spiral_test_zin.spice]
     set model [file join $root models inductor2.spice]
     set once [okanotch::ngspice::figures [okanotch::ngspice::run [file join $work once] \
         [okanotch::ngspice::compose $bench [list $model $extracted]]] srf1_ghz]
@@ -96,18 +97,17 @@ test extraction-trailing-letters {a number with letters after its suffix fails} 
     okanotch::number 40fF
 } -returnCodes error -result {not a SPICE number: "40fF"}
 
-test extraction-main-job {the main job prints the drawn and measured geometry and the figures at tt} -body {
-    exec make -C $root layout extract 2>@1
+test extraction-main-job {the main job prints the model's figures of every spiral of the test cell} -body {
     set output [exec tclsh [file join $root sizer okanotch] spiral]
-    list [regexp -line {^XL1\s+d\s+111\.200\s+111\.200$} $output] [regexp -line {^XL2\s+nr_r\s+2\.000\s+2\.000$} $output] \
-        [regexp -line {^srf1_ghz\s+\d+\.\d+$} $output] [regexp -line {^q2_5g6\s+\d+\.\d+$} $output]
-} -result {1 1 1 1}
+    list [regexp -line {^XL1\s+w=5 s=4 d=111.2 nr_r=5\s+193\.2\s+6\.\d+\s} $output] \
+        [regexp -line {^XLSMALL\s.*\s>100$} $output] [regexp -line {^XLNOTCH\s.*\s241\.1\s} $output] \
+        [llength [regexp -all -line -inline {^XL} $output]]
+} -result {1 1 1 5}
 
 # The model's Cox of both leads against the capacitance that Magic extracts for the same
 # drawn spiral. A difference over 30% is a listed miss, not a failure of the suite.
 test extraction-cox-magic {the model's Cox is within 30% of Magic's capacitance for L1} -body {
-    set geometry [okanotch::layout::test_cell_geometry]
-    set geometry [dict get $geometry L1]
+    set geometry [dict get [okanotch::inductor::netlist $schematic] L1]
     set gds [okanotch::layout::spiral $geometry]
     set magic [okanotch::extract::magic_capacitance $gds [file rootname [file tail $gds]] [file join $work magic]]
     set model [expr {2*[dict get [okanotch::inductor::model $geometry] cox]}]

@@ -84,7 +84,7 @@ test inductor-check-not-dict {an odd list fails} -body {
 
 test inductor-model-keys {the model returns every value} -body {
     lsort [dict keys [okanotch::inductor::model $l2]]
-} -result {area cox cs csub l length rdc rsub}
+} -result {area cox cs csub l length rdc rsub sidewall}
 
 test inductor-greenhouse {the model's L is within 10% of the segment summation} -body {
     set mohan [dict get [okanotch::inductor::model $l1] l]
@@ -385,7 +385,7 @@ test inductor-at-falling {frequencies that do not rise fail} -body {
 
 test inductor-netlist {the geometries of spiral_test are read in um} -body {
     okanotch::inductor::netlist [file join $root netlist spiral_test.spice]
-} -result {L1 {w 5.0 s 4.0 d 111.2 nr_r 5.0} L2 {w 8.0 s 2.1 d 110.0 nr_r 2.0}}
+} -result {L1 {w 5.0 s 4.0 d 111.2 nr_r 5.0} L2 {w 8.0 s 2.1 d 110.0 nr_r 2.0} LSMALL {w 2.0 s 2.0 d 10.47 nr_r 1.0} LWIDE {w 8.0 s 2.1 d 193.6 nr_r 3.0} LNOTCH {w 17.0 s 2.0 d 131.07 nr_r 3.0}}
 
 test inductor-netlist-garbled {a garbled parameter fails} -body {
     okanotch::inductor::netlist [file join $cases inductor_netlist_bad.spice]

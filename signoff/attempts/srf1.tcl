@@ -2,9 +2,9 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require okanotch
 
 set attempts {
-    1 {w 5 s 4 d 111.2 nr_r 5} "the drawn L1, for the best Q at 6 nH among the candidates"
-    2 {w 4 s 5 d 77.1 nr_r 6} "narrower turns spaced wider, six turns"
-    3 {w 2 s 8 d 74.2 nr_r 6} "the least width and a wide space, the highest self-resonance that the model's search found for 6 nH"
+    1 {w 5 s 4 d 111.2 nr_r 5} "the drawn L1"
+    2 {w 7 s 8 d 111.88 nr_r 5} "the best Q at 6 nH with a self-resonance of at least 10.6 GHz, from okanotch inductor -l 6n -f 2.4g -srf 10.6g"
+    3 {w 2 s 12 d 69.01 nr_r 6} "the highest self-resonance at 6 nH inside 250 um, which okanotch inductor -l 6n -f 2.4g -srf 14g names when it refuses the target"
 }
 
 foreach {number geometry purpose} $attempts {

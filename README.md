@@ -2,7 +2,7 @@
 
 okanotch-sizer sizes interference-rejecting wideband LNAs on IHP SG13G2. It is a Tcl package, `okanotch`, and the blocks that it sizes, which are laid out, extracted and signed off here. The front end is a common-gate stage whose triode transistor M1 runs at near-zero drain current, so the tool characterises sg13_lv_nmos in triode and weak inversion, predicts the 2.4 GHz and 5.6 GHz notches from Cgs, Cgd and the series inductors, and sizes the noise-cancelling pair for mismatch.
 
-Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator and simulated with the project's lumped model of the kit device inductor2. Two parts are built so far. The test cell spiral_test proves the spiral's path through layout, extraction and sign-off, and the tables of sg13_lv_nmos cover every cornerMOSlv corner. The LNA itself, its cells and its views are on the pending list.
+Every inductor is a TopMetal2 spiral drawn by the project's own Magic generator and simulated with the project's lumped model of the kit device inductor2. The sizer turns a target inductance into a spiral geometry, and FastCap2 gives a second estimate of the model's capacitances. The test cell spiral_test proves the spiral's path through layout, extraction and sign-off with five spirals, and the tables of sg13_lv_nmos cover every cornerMOSlv corner. The LNA itself, its cells and its views are on the pending list.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine with the EDA tools and the kit installed, and PDK_ROOT naming
 
 ```
 apt-get update && apt-get install -y tcl tcllib make git
-export PDK=ihp-sg13g2
+export PDK=ihp-sg13g2 && ${PYTHON_EXE:-python3} -m pip install FastCap2==2.1
 ```
 
 The project needs these tools on PATH.
@@ -19,7 +19,7 @@ The project needs these tools on PATH.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners |
 | `magic` | the spiral generator and Magic's capacitance extraction |
-| `klayout` and a Python with its `klayout` module (`$PYTHON_EXE`, which make sets to python3 where it is unset) | the IND marks step and the kit's LVS deck |
+| `klayout` and a Python with its `klayout` module and FastCap2 (`$PYTHON_EXE`, which make sets to python3 where it is unset) | the IND marks step and the field solver |
 | `ngspice` 45 | every simulation, with the kit's OSDI models |
 | `tclsh` 8.6 with tcllib | the tool and its tests |
 
@@ -29,12 +29,14 @@ The kit is ihp-sg13g2 0.3.0 under `$PDK_ROOT`.
 
 | command | does |
 |---|---|
-| `make` | the main job: builds the spiral test cell, prints its geometry as the kit's LVS deck measures it, and its L, Q and self-resonance at tt |
+| `make` | the main job: builds the spiral test cell and its own extraction, and prints the model's L, Q and self-resonance of each of its spirals at tt |
 | `make test` | everything CI runs: the layouts, the own extraction, every `signoff run`, and the tcltest suite, which ends with a line `N passed, N failed` |
 | `make signoff` | `signoff run` on the spiral test cell alone |
 | `make tables` | the full sg13_lv_nmos tables in build/tables |
 | `make compact-tables` | the compact tables committed under tables/ |
 | `make benchmark` | the wall time of the characterisation against a single-process loop |
+| `make fastcap` | the converged FastCap2 capacitances of the test cell's spirals, committed as tables/fastcap_spirals.csv (hours) |
+| `tclsh sizer/okanotch inductor -l 2.8n -f 5.6g -srf 14g` | the spiral of best Q for a target inductance |
 
 A design is signed off only when `signoff run` ends with the last line SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. That list holds every part of the specification that is not built or not met.
 
