@@ -190,16 +190,7 @@ proc okanotch::fastcap::stack {{path ""}} {
 }
 
 proc okanotch::fastcap::Options {arguments defaults} {
-    if {[llength $arguments] % 2} {
-        error "option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name]} {
-            error "unknown option \"$name\" (options are [join [dict keys $defaults] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [okanotch::options $arguments $defaults]
     if {![string is integer -strict [dict get $options -level]] || [dict get $options -level] < 0} {
         error "option -level must be a whole number of at least 0, got \"[dict get $options -level]\""
     }

@@ -52,18 +52,11 @@ proc okanotch::inductor::check {geometry} {
 }
 
 proc okanotch::inductor::Options {arguments defaults} {
-    if {[llength $arguments] % 2} {
-        error "option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name]} {
-            error "unknown option \"$name\" (options are [join [dict keys $defaults] {, }])"
-        }
+    set options [okanotch::options $arguments $defaults]
+    dict for {name value} $options {
         if {![Number $value]} {
             error "option $name is not a number: \"$value\""
         }
-        dict set options $name $value
     }
     return $options
 }

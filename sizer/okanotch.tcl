@@ -33,6 +33,21 @@ proc okanotch::number {text} {
     return $value
 }
 
+# name value pairs over their defaults, unknown names refused
+proc okanotch::options {arguments defaults} {
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown option \"$name\" (options are [join [dict keys $defaults] {, }])"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
 # whole files
 proc okanotch::read {path} {
     set channel [open $path r]

@@ -44,20 +44,6 @@ proc okanotch::target::Number {name value} {
     return $number
 }
 
-proc okanotch::target::Options {arguments defaults} {
-    if {[llength $arguments] % 2} {
-        error "option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name]} {
-            error "unknown option \"$name\" (options are [join [dict keys $defaults] {, }])"
-        }
-        dict set options $name $value
-    }
-    return $options
-}
-
 proc okanotch::target::Whole {name value least most} {
     set number [Number $name $value]
     if {$number != floor($number) || $number < $least || $number > $most} {
@@ -426,7 +412,7 @@ proc okanotch::target::search {args} {
     variable folders
     variable leastWidth
     variable leastSpace
-    set options [Options $args [dict merge [dict create -l "" -f "" -outer 250] [Defaults]]]
+    set options [okanotch::options $args [dict merge [dict create -l "" -f "" -outer 250] [Defaults]]]
     lassign [Target [dict get $options -l] [dict get $options -f] [dict get $options -outer]] target frequency outer
     set tolerance [Number -tolerance [dict get $options -tolerance]]
     if {$tolerance <= 0 || $tolerance >= 1} {
@@ -618,7 +604,7 @@ proc okanotch::target::Step {state} {
 
 # the candidate of best Q among those that meet the target
 proc okanotch::target::pick {candidates args} {
-    set options [Options $args [dict create -l "" -tolerance [dict get [Defaults] -tolerance] -srf 0 -outer 250]]
+    set options [okanotch::options $args [dict create -l "" -tolerance [dict get [Defaults] -tolerance] -srf 0 -outer 250]]
     if {[dict get $options -l] eq ""} {
         error "pick needs the target -l (H)"
     }
@@ -697,7 +683,7 @@ proc okanotch::target::Candidate {candidate} {
 # geometry of best Q at the target, or a refusal with the numbers
 proc okanotch::target::size {args} {
     variable top
-    set options [Options $args [dict create -l "" -f "" -srf 0 -outer 250 -turns "" -widths "" \
+    set options [okanotch::options $args [dict create -l "" -f "" -srf 0 -outer 250 -turns "" -widths "" \
         -spaces "" -tolerance [dict get [Defaults] -tolerance] -rounds "" -jobs "" -limit ""]]
     lassign [Target [dict get $options -l] [dict get $options -f] [dict get $options -outer]] target frequency outer
     set bound [Number -srf [dict get $options -srf]]
