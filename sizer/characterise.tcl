@@ -151,13 +151,7 @@ proc okanotch::characterise::row {vgs vds length values} {
 
 # one ngspice run: deck, folder and expected rows
 proc okanotch::characterise::start {name length plan folder} {
-    okanotch::ngspice::prepare $folder [deck $name $length [dict get $plan vgs] [dict get $plan vds]]
-    set here [pwd]
-    cd $folder
-    set channel [open "|env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1" r]
-    cd $here
-    fconfigure $channel -blocking 0
-    return $channel
+    okanotch::ngspice::start $folder [deck $name $length [dict get $plan vgs] [dict get $plan vds]]
 }
 
 # rows of a finished run, or an error naming the set and bias

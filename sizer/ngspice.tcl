@@ -1,4 +1,6 @@
 namespace eval okanotch::ngspice {
+    variable finished [list]
+    variable output
     variable errorPatterns {
         {(?i)\merror\M}
         {(?i)\mfatal\M}
@@ -45,6 +47,85 @@ proc okanotch::ngspice::run {folder deck} {
     set log [okanotch::read $path]
     check $log $path
     return $log
+}
+
+# ngspice started in its run folder, output read through a pipe
+proc okanotch::ngspice::start {folder deck} {
+    prepare $folder $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {open "|env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1" r} channel]
+    cd $here
+    if {$status} {
+        error "ngspice did not start in $folder: $channel"
+    }
+    fconfigure $channel -blocking 0
+    return $channel
+}
+
+# bounded pool of runs, one folder each, every log checked
+proc okanotch::ngspice::pool {folders decks jobs} {
+    variable finished
+    variable output
+    set running [dict create]
+    set next 0
+    set failure ""
+    set finished [list]
+    while {([llength $decks] > $next && $failure eq "") || [dict size $running]} {
+        while {$failure eq "" && [dict size $running] < $jobs && $next < [llength $decks]} {
+            set folder [lindex $folders $next]
+            if {[catch {start $folder [lindex $decks $next]} channel]} {
+                set failure $channel
+                break
+            }
+            fileevent $channel readable [list [namespace current]::Readable $channel]
+            dict set running $channel $folder
+            set output($channel) ""
+            incr next
+        }
+        if {![dict size $running]} break
+        vwait [namespace current]::finished
+        set ended $finished
+        set finished [list]
+        foreach channel $ended {
+            set folder [dict get $running $channel]
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            set text $output($channel)
+            unset output($channel)
+            if {[catch {close $channel} message]} {
+                set failure "ngspice failed in $folder: [lindex [split $message \n] 0]"
+                continue
+            }
+            if {[catch {Finished $folder $text} message]} {
+                set failure $message
+            }
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+}
+
+proc okanotch::ngspice::Readable {channel} {
+    variable finished
+    variable output
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend finished $channel
+    }
+}
+
+proc okanotch::ngspice::Finished {folder text} {
+    if {[string trim $text] ne ""} {
+        check $text "the output of ngspice in $folder"
+    }
+    set log [file join $folder deck.log]
+    if {![file readable $log]} {
+        error "ngspice wrote no log in $folder"
+    }
+    check [okanotch::read $log] $log
 }
 
 # search the log whatever the exit status

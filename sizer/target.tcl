@@ -33,8 +33,6 @@ namespace eval okanotch::target {
     variable leastSpace 2.0
 
     variable least [dict create]
-    variable finished [list]
-    variable output
 }
 
 proc okanotch::target::Number {name value} {
@@ -168,91 +166,17 @@ proc okanotch::target::Deck {kind geometries frequency} {
     return [join $lines \n]
 }
 
-# bounded pool of ngspice runs, one folder each
+# decks of one round, each in its own folder under build/target
 proc okanotch::target::Run {decks jobs} {
     variable build
     variable runs
-    variable finished
-    variable output
     set folders [list]
     foreach deck $decks {
         lappend folders [file join $build [pid]-[incr runs]]
     }
     lappend [namespace current]::folders {*}$folders
-
-    set running [dict create]
-    set next 0
-    set failure ""
-    set finished [list]
-    while {([llength $decks] > $next && $failure eq "") || [dict size $running]} {
-        while {$failure eq "" && [dict size $running] < $jobs && $next < [llength $decks]} {
-            set folder [lindex $folders $next]
-            if {[catch {Start $folder [lindex $decks $next]} channel]} {
-                set failure $channel
-                break
-            }
-            dict set running $channel $folder
-            set output($channel) ""
-            incr next
-        }
-        if {![dict size $running]} break
-        vwait [namespace current]::finished
-        set ended $finished
-        set finished [list]
-        foreach channel $ended {
-            set folder [dict get $running $channel]
-            dict unset running $channel
-            fconfigure $channel -blocking 1
-            set text $output($channel)
-            unset output($channel)
-            if {[catch {close $channel} message]} {
-                set failure "ngspice failed in $folder: [lindex [split $message \n] 0]"
-                continue
-            }
-            if {[catch {Check $folder $text} message]} {
-                set failure $message
-            }
-        }
-    }
-    if {$failure ne ""} {
-        error $failure
-    }
+    okanotch::ngspice::pool $folders $decks $jobs
     return $folders
-}
-
-proc okanotch::target::Start {folder deck} {
-    okanotch::ngspice::prepare $folder $deck
-    set here [pwd]
-    cd $folder
-    set status [catch {open "|env PDK=ihp-sg13g2 ngspice -b -o deck.log deck.spice 2>@1" r} channel]
-    cd $here
-    if {$status} {
-        error "ngspice did not start in $folder: $channel"
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::Readable $channel]
-    return $channel
-}
-
-proc okanotch::target::Readable {channel} {
-    variable finished
-    variable output
-    append output($channel) [read $channel]
-    if {[eof $channel]} {
-        fileevent $channel readable {}
-        lappend finished $channel
-    }
-}
-
-proc okanotch::target::Check {folder text} {
-    if {[string trim $text] ne ""} {
-        okanotch::ngspice::check $text "the output of ngspice in $folder"
-    }
-    set log [file join $folder deck.log]
-    if {![file readable $log]} {
-        error "ngspice wrote no log in $folder"
-    }
-    okanotch::ngspice::check [okanotch::read $log] $log
 }
 
 # wrdata table of a batch, one frequency column and two columns an instance
