@@ -9,11 +9,14 @@ namespace eval okanotch::characterise {
         ff_n40C {corner ff temp -40}
     }
     variable lengths {0.13 0.18 0.25 0.5}
-    variable width 10
+    variable fingers {2 5 10}
+    variable counts {1 2 3 4}
     variable abstol 1e-12
-    variable frequency 1e9
-    variable columns {VGS VDS L ID gm gds ID/W gm/ID fT Cgs Cgd Cdb Cgg cgs_op cgd_op Rch flag}
+    variable columns {VGS VDS L W NG ID gm gds ID/W gm/ID fT Cgs Cgd Cdb Cgg Rch flag}
     variable device sg13_lv_nmos
+
+    # raw values of one device in a data line, in this order
+    variable raw {ID gm gds Cgg Cgd Cdd}
 }
 
 # grids in volts
@@ -41,10 +44,12 @@ proc okanotch::characterise::vds_grid {{step 0.025}} {
 # plan of one table
 proc okanotch::characterise::plan {compact} {
     variable lengths
+    variable fingers
+    variable counts
     if {$compact} {
-        return [dict create lengths {0.13} vgs [vgs_grid 0.05] vds [vds_grid 0.05]]
+        return [dict create lengths {0.13} fingers {10} counts $counts vgs [vgs_grid 0.05] vds [vds_grid 0.05]]
     }
-    dict create lengths $lengths vgs [vgs_grid] vds [vds_grid]
+    dict create lengths $lengths fingers $fingers counts $counts vgs [vgs_grid] vds [vds_grid]
 }
 
 proc okanotch::characterise::set_names {} {
@@ -52,90 +57,92 @@ proc okanotch::characterise::set_names {} {
     dict keys $sets
 }
 
-# one deck for one set and length
-proc okanotch::characterise::deck {name length vgs vds} {
+proc okanotch::characterise::check_set {name} {
     variable sets
-    variable width
-    variable abstol
-    variable frequency
-    variable device
     if {![dict exists $sets $name]} {
         error "unknown corner '$name': the sets are [join [set_names] {, }]"
     }
+}
+
+# one deck for one set, length and finger width
+proc okanotch::characterise::deck {name length finger plan} {
+    variable sets
+    variable abstol
+    variable device
+    check_set $name
     set corner [dict get $sets $name corner]
     set temp [dict get $sets $name temp]
-    set instance "w=${width}u l=${length}u"
+    set vgs [dict get $plan vgs]
+    set step [expr {([lindex $vgs end] - [lindex $vgs 0])/([llength $vgs] - 1)}]
 
-    # Two copies of the device share the bias. One is driven at the gate and one at the
-    # drain, so that a single ac run gives all four Y-parameters.
-    set lines [list "$device $name L=$length" \
+    set lines [list "$device $name L=$length finger $finger" \
         ".lib cornerMOSlv.lib mos_$corner" \
         ".temp $temp" \
         ".options abstol=$abstol" \
-        "Vgate_a gate_a 0 dc 0 ac 1" \
-        "Vdrain_a drain_a 0 dc 0 ac 0" \
-        "Vgate_b gate_b 0 dc 0 ac 0" \
-        "Vdrain_b drain_b 0 dc 0 ac 1" \
-        "XMa drain_a gate_a 0 0 $device $instance" \
-        "XMb drain_b gate_b 0 0 $device $instance" \
-        ".control" \
+        "Vgate gate 0 dc 0" \
+        "Vdrain drain 0 dc 0"]
+    foreach count [dict get $plan counts] {
+        lappend lines "XM$count drain gate 0 0 $device w=[expr {$count*$finger}]u l=${length}u ng=$count"
+    }
+
+    # The capacitances are the operating point's. Its cgd and cgg leave the overlaps
+    # out and its cdd leaves out the overlap and the junction, so those terms are added.
+    set saves {}
+    set vectors {}
+    set lets {}
+    foreach count [dict get $plan counts] {
+        set instance "@n.xm$count.n$device"
+        foreach parameter {ids gm gds cgg cgd cdd cgsol cgdol cjd} {
+            lappend saves "$instance\[$parameter\]"
+        }
+        lappend lets \
+            "  let id$count = $instance\[ids\]" \
+            "  let gm$count = $instance\[gm\]" \
+            "  let gds$count = $instance\[gds\]" \
+            "  let cgg$count = $instance\[cgg\] + $instance\[cgsol\] + $instance\[cgdol\]" \
+            "  let cgd$count = $instance\[cgd\] + $instance\[cgdol\]" \
+            "  let cdd$count = $instance\[cdd\] + $instance\[cgdol\] + $instance\[cjd\]"
+        lappend vectors id$count gm$count gds$count cgg$count cgd$count cdd$count
+    }
+    lappend lines ".control" \
+        "save [join $saves]" \
         "set appendwrite" \
         "set wr_singlescale" \
         "set wr_vecnames=false" \
-        "foreach vds $vds" \
-        "  alter Vdrain_a dc = \$vds" \
-        "  alter Vdrain_b dc = \$vds" \
-        "  foreach vgs $vgs" \
-        "    alter Vgate_a dc = \$vgs" \
-        "    alter Vgate_b dc = \$vgs" \
-        "    echo point vgs=\$vgs vds=\$vds" \
-        "    ac lin 1 $frequency $frequency" \
-        "    let id = @n.xma.n${device}\[ids\]" \
-        "    let gm = @n.xma.n${device}\[gm\]" \
-        "    let gds = @n.xma.n${device}\[gds\]" \
-        "    let cgs_op = @n.xma.n${device}\[cgs\]" \
-        "    let cgd_op = @n.xma.n${device}\[cgd\]" \
-        "    wrdata points.txt i(Vgate_a) i(Vdrain_a) i(Vgate_b) i(Vdrain_b) id gm gds cgs_op cgd_op" \
-        "    destroy all" \
-        "  end" \
+        "foreach vds [dict get $plan vds]" \
+        "  alter Vdrain dc = \$vds" \
+        "  echo point vds=\$vds" \
+        "  dc Vgate [lindex $vgs 0] [lindex $vgs end] [format %.6g $step]" \
+        {*}$lets \
+        "  wrdata points.txt [join $vectors]" \
+        "  destroy all" \
         "end" \
         ".endc" \
-        ".end"]
+        ".end"
     join $lines \n
 }
 
-# raw columns of one data line
-proc okanotch::characterise::raw {line} {
-    set values [regexp -all -inline {\S+} $line]
-    if {[llength $values] != 14} {
-        error "a data line holds [llength $values] values, expected 14"
+# values of one data line: the VGS of the sweep, then the raw values of each device
+proc okanotch::characterise::fields {line counts} {
+    variable raw
+    set expected [expr {1 + [llength $raw]*$counts}]
+    if {[catch {llength $line} size] || $size != $expected} {
+        error "a data line holds [expr {[catch {llength $line}] ? "unreadable" : $size}] values, expected $expected"
     }
-    foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+    foreach value $line {
+        if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} {
             error "a data line holds '$value', which is not a finite number"
         }
     }
-    return $values
+    return $line
 }
 
-# derived row from raw values, edge rules of the reference manual
-proc okanotch::characterise::row {vgs vds length values} {
-    variable width
+# table row of one device from its raw values, edge rules of the reference manual
+proc okanotch::characterise::row {vgs vds length width count values} {
     variable abstol
-    variable frequency
-    lassign $values - gateAReal gateAImag drainAReal drainAImag gateBReal gateBImag drainBReal drainBImag \
-        id gm gds cgsOp cgdOp
-    set omega [expr {2*acos(-1)*$frequency}]
-
-    # source currents flow into the source's positive node, so the device's Y is their negative
-    set y11 [expr {-$gateAImag}]
-    set y12 [expr {-$gateBImag}]
-    set y22 [expr {-$drainBImag}]
-    set cgg [expr {$y11/$omega}]
-    set cgd [expr {-$y12/$omega}]
+    lassign $values id gm gds cgg cgd cdd
     set cgs [expr {$cgg - $cgd}]
-    set cdb [expr {$y22/$omega - $cgd}]
-
+    set cdb [expr {$cdd - $cgd}]
     set idw [expr {$id/($width*1e-6)}]
     if {$vds == 0 || $id <= 0} {
         set gmid na
@@ -146,89 +153,110 @@ proc okanotch::characterise::row {vgs vds length values} {
     }
     set rch [expr {$gds > 0 ? 1.0/$gds : "na"}]
     set flag [expr {abs($id) < 1000*$abstol ? "low_current" : "ok"}]
-    list $vgs $vds $length $id $gm $gds $idw $gmid $ft $cgs $cgd $cdb $cgg $cgsOp $cgdOp $rch $flag
+    list $vgs $vds $length $width $count $id $gm $gds $idw $gmid $ft $cgs $cgd $cdb $cgg $rch $flag
 }
 
-# one ngspice run: deck, folder and expected rows
-proc okanotch::characterise::start {name length plan folder} {
-    okanotch::ngspice::start $folder [deck $name $length [dict get $plan vgs] [dict get $plan vds]]
+# csv line of a row
+proc okanotch::characterise::line {row} {
+    set cells {}
+    foreach value $row {
+        if {[string is double -strict $value]} {
+            lappend cells [format %.6g $value]
+        } else {
+            lappend cells $value
+        }
+    }
+    join $cells ,
 }
 
-# rows of a finished run, or an error naming the set and bias
-proc okanotch::characterise::collect {name length plan folder} {
+proc okanotch::characterise::start {name length finger plan folder} {
+    okanotch::ngspice::start $folder [deck $name $length $finger $plan]
+}
+
+# csv lines of a finished run, or an error naming the set, geometry and bias
+proc okanotch::characterise::collect {name length finger plan folder} {
+    variable raw
     set vgs [dict get $plan vgs]
     set vds [dict get $plan vds]
+    set counts [dict get $plan counts]
+    set run "$name L=$length finger $finger"
     set expected [expr {[llength $vgs]*[llength $vds]}]
     set log [file join $folder deck.log]
     if {![file readable $log]} {
-        error "$name L=$length: ngspice wrote no log"
+        error "$run: ngspice wrote no log"
     }
     set text [okanotch::read $log]
     set bias "before the first point"
     foreach line [split $text \n] {
-        if {[regexp {^point (vgs=\S+ vds=\S+)} $line -> point]} {
+        if {[regexp {^point (vds=\S+)} $line -> point]} {
             set bias $point
             continue
         }
         if {[catch {okanotch::ngspice::check $line $log} message]} {
-            error "$name L=$length at $bias: $message"
+            error "$run at $bias: $message"
         }
     }
     set data [file join $folder points.txt]
     if {![file readable $data]} {
-        error "$name L=$length: ngspice wrote no data, last point $bias, see $log"
+        error "$run: ngspice wrote no data, last point $bias, see $log"
     }
-    set lines [split [string trim [okanotch::read $data]] \n]
+    set lines [split [string trimright [okanotch::read $data] \n] \n]
     if {[llength $lines] != $expected} {
         set missing [llength $lines]
         set at "past the last point"
         if {$missing < $expected} {
             set at "vgs=[lindex $vgs [expr {$missing % [llength $vgs]}]] vds=[lindex $vds [expr {$missing / [llength $vgs]}]]"
         }
-        error "$name L=$length: [llength $lines] data rows, expected $expected, first missing at $at"
+        error "$run: [llength $lines] data rows, expected $expected, first missing at $at"
     }
-    set rows {}
+
+    set width [llength $raw]
+    set csv [dict create]
     set index 0
     foreach voltage $vds {
         foreach gate $vgs {
-            if {[catch {row $gate $voltage $length [raw [lindex $lines $index]]} result]} {
-                error "$name L=$length at vgs=$gate vds=$voltage: $result"
+            set where "$run at vgs=$gate vds=$voltage"
+            if {[catch {fields [lindex $lines $index] [llength $counts]} values]} {
+                error "$where: $values"
             }
-            lappend rows $result
+            if {abs([lindex $values 0] - $gate) > 1e-6} {
+                error "$where: the sweep is at VGS = [lindex $values 0]"
+            }
+            set first 1
+            foreach count $counts {
+                set device [lrange $values $first [expr {$first + $width - 1}]]
+                incr first $width
+                if {[catch {row $gate $voltage $length [expr {$count*$finger}] $count $device} result]} {
+                    error "$where ng=$count: $result"
+                }
+                dict lappend csv $count [line $result]
+            }
             incr index
         }
     }
-    return $rows
+    set text ""
+    foreach count $counts {
+        append text [join [dict get $csv $count] \n]\n
+    }
+    return $text
 }
 
 # rows written so far, from the data file's size
-proc okanotch::characterise::done {folder} {
+proc okanotch::characterise::done {folder counts} {
+    variable raw
     set data [file join $folder points.txt]
     if {![file exists $data]} {
         return 0
     }
-    # every wrdata line has the same width: 14 fields of 16 characters and a newline
-    expr {[file size $data]/(14*16 + 1)}
+
+    # every wrdata line has the same width: fields of 16 characters and a newline
+    expr {[file size $data]/((1 + [llength $raw]*$counts)*16 + 1)}
 }
 
-# csv text of a table, first line naming its generator
-proc okanotch::characterise::csv_text {name rows compact} {
+proc okanotch::characterise::heading {name compact} {
     variable columns
     set kind [expr {$compact ? "compact" : "full"}]
-    set text "# $kind table of sg13_lv_nmos at $name, generated by okanotch characterise (sizer/characterise.tcl)\n"
-    append text [join $columns ,]\n
-    foreach row $rows {
-        set cells {}
-        foreach value $row {
-            if {[string is double -strict $value]} {
-                lappend cells [format %.6g $value]
-            } else {
-                lappend cells $value
-            }
-        }
-        append text [join $cells ,]\n
-    }
-    return $text
+    return "# $kind table of sg13_lv_nmos at $name, generated by okanotch characterise (sizer/characterise.tcl)\n[join $columns ,]\n"
 }
 
 proc okanotch::characterise::table_name {name} {
@@ -238,17 +266,16 @@ proc okanotch::characterise::table_name {name} {
 # every set, through a pool of ngspice runs
 proc okanotch::characterise::run {args} {
     variable ::okanotch::root
-    set options [dict merge [dict create -compact 0 -sets [set_names] -out "" -jobs 0 -progress 1 -kit ihp-sg13g2] $args]
-    foreach key [dict keys $options] {
-        if {$key ni {-compact -sets -out -jobs -progress -kit}} {
-            error "unknown option $key"
-        }
-    }
+    set options [okanotch::options $args [dict create -compact 0 -sets [set_names] -out "" -jobs 0 \
+        -progress 1 -kit ihp-sg13g2 -work "" -plan ""]]
     dict with options {}
     okanotch::kit ${-kit}
-    set plan [plan ${-compact}]
+    set plan ${-plan}
+    if {$plan eq ""} {
+        set plan [plan ${-compact}]
+    }
     foreach name ${-sets} {
-        deck $name 0.13 {0} {0}
+        check_set $name
     }
     set out ${-out}
     if {$out eq ""} {
@@ -258,50 +285,56 @@ proc okanotch::characterise::run {args} {
     if {$jobs <= 0} {
         set jobs [cores]
     }
+    set work ${-work}
+    if {$work eq ""} {
+        set work [file join $root build characterise]
+    }
 
     # the old tables go first, so that a failed run leaves none in place
     file mkdir $out
     foreach name ${-sets} {
         file delete -force [file join $out [table_name $name]]
     }
-    set work [file join $root build characterise]
 
     set queue {}
     foreach name ${-sets} {
         foreach length [dict get $plan lengths] {
-            lappend queue [list $name $length [file join $work $name L$length]]
+            foreach finger [dict get $plan fingers] {
+                lappend queue [list $name $length $finger [file join $work $name L$length W$finger]]
+            }
         }
     }
+    set counts [llength [dict get $plan counts]]
     set perRun [expr {[llength [dict get $plan vgs]]*[llength [dict get $plan vds]]}]
     set planned [dict create]
     foreach name ${-sets} {
-        dict set planned $name [expr {$perRun*[llength [dict get $plan lengths]]}]
+        dict set planned $name [expr {$perRun*$counts*[llength [dict get $plan lengths]]*[llength [dict get $plan fingers]]}]
     }
+    set runs $queue
 
     set running {}
     set finished {}
-    set results [dict create]
     set status [catch {
         while {[llength $queue] || [llength $running]} {
             while {[llength $running] < $jobs && [llength $queue]} {
-                lassign [lindex $queue 0] name length folder
+                lassign [lindex $queue 0] name length finger folder
                 set queue [lrange $queue 1 end]
-                lappend running [list [start $name $length $plan $folder] $name $length $folder]
+                lappend running [list [start $name $length $finger $plan $folder] $name $length $finger $folder]
             }
-            after 500
+            after 200
             set still {}
             foreach job $running {
-                lassign $job channel name length folder
+                lassign $job channel name length finger folder
                 append output($folder) [read $channel]
                 if {[eof $channel]} {
                     fconfigure $channel -blocking 1
                     if {[catch {close $channel} message]} {
-                        error "$name L=$length: ngspice ended with an error ([string trim $message])"
+                        error "$name L=$length finger $finger: ngspice ended with an error ([string trim $message])"
                     }
                     if {[string trim $output($folder)] ne ""} {
-                        okanotch::ngspice::check $output($folder) "the output of ngspice for $name L=$length"
+                        okanotch::ngspice::check $output($folder) "the output of ngspice for $name L=$length finger $finger"
                     }
-                    dict lappend results $name {*}[collect $name $length $plan $folder]
+                    okanotch::write [file join $folder rows.csv] [collect $name $length $finger $plan $folder]
                     lappend finished $folder
                 } else {
                     lappend still $job
@@ -309,7 +342,7 @@ proc okanotch::characterise::run {args} {
             }
             set running $still
             if {${-progress}} {
-                progress $planned $plan $running $finished $perRun
+                progress $planned $running $finished $perRun $counts
             }
         }
     } message options]
@@ -331,7 +364,14 @@ proc okanotch::characterise::run {args} {
     set written {}
     foreach name ${-sets} {
         set path [file join $out [table_name $name]]
-        okanotch::write $path.part [csv_text $name [dict get $results $name] ${-compact}]
+        set channel [open $path.part w]
+        puts -nonewline $channel [heading $name ${-compact}]
+        foreach job $runs {
+            if {[lindex $job 0] eq $name} {
+                puts -nonewline $channel [okanotch::read [file join [lindex $job 3] rows.csv]]
+            }
+        }
+        close $channel
         lappend written $path
     }
     foreach path $written {
@@ -340,18 +380,18 @@ proc okanotch::characterise::run {args} {
     return $written
 }
 
-proc okanotch::characterise::progress {planned plan running finished perRun} {
+proc okanotch::characterise::progress {planned running finished perRun counts} {
     set parts {}
     dict for {name total} $planned {
         set count 0
         foreach folder $finished {
-            if {[file tail [file dirname $folder]] eq $name} {
-                incr count $perRun
+            if {[file tail [file dirname [file dirname $folder]]] eq $name} {
+                incr count [expr {$perRun*$counts}]
             }
         }
         foreach job $running {
             if {[lindex $job 1] eq $name} {
-                incr count [done [lindex $job 3]]
+                incr count [expr {[done [lindex $job 4] $counts]*$counts}]
             }
         }
         lappend parts "$name $count/$total"

@@ -5,11 +5,13 @@ namespace eval okanotch::tables {
     # so two such values compare equal whatever their ratio.
     variable floors {
         ID 1e-12 gm 1e-12 gds 1e-12 ID/W 1e-7 Cgs 1e-19 Cgd 1e-19 Cdb 1e-19 Cgg 1e-19
-        cgs_op 1e-19 cgd_op 1e-19
     }
+
+    # columns that add up over the fingers of a device
+    variable extensive {ID gm gds Cgs Cgd Cdb Cgg}
 }
 
-# table file to a dict: header, rows
+# table file to a dict: header, rows, index by geometry
 proc okanotch::tables::read {path} {
     if {![file readable $path]} {
         error "no table $path"
@@ -23,6 +25,7 @@ proc okanotch::tables::read {path} {
         error "$path has the columns '[lindex $lines 1]', expected '[join $okanotch::characterise::columns ,]'"
     }
     set rows {}
+    set index [dict create]
     set number 2
     foreach line [lrange $lines 2 end] {
         incr number
@@ -31,47 +34,43 @@ proc okanotch::tables::read {path} {
             error "$path line $number has [llength $cells] cells, expected [llength $header]"
         }
         foreach cell [lrange $cells 0 end-1] column [lrange $header 0 end-1] {
-            if {$cell eq "na"} {
+            if {$cell eq "na" && $column ni {VGS VDS L W NG}} {
                 continue
             }
-            if {![string is double -strict $cell] || [string match -nocase *n* $cell]} {
-                error "$path line $number: $column is '$cell', which is neither a number nor na"
+            if {![string is double -strict $cell] || [regexp -nocase {[nix]} $cell]} {
+                error "$path line $number: $column is '$cell', which is not a number[expr {$column in {VGS VDS L W NG} ? "" : " nor na"}]"
             }
         }
         if {[lindex $cells end] ni {ok low_current}} {
             error "$path line $number: flag is '[lindex $cells end]'"
         }
+        lassign $cells vgs vds length width count
+        dict lappend index [list $length $width $count] $cells
         lappend rows $cells
     }
     if {![llength $rows]} {
         error "$path holds no rows"
     }
-    dict create header $header rows $rows path $path
+    dict create header $header rows $rows path $path index $index
 }
 
-# grid of one length for lookups
-proc okanotch::tables::grid {table length column} {
-    set header [dict get $table header]
-    set index [lsearch -exact $header $column]
-    if {$index < 0} {
-        error "no column $column in [dict get $table path]"
-    }
-    set values [dict create]
+# geometries of a table, {L W NG} in um
+proc okanotch::tables::geometries {table} {
+    dict keys [dict get $table index]
+}
+
+# grid of one geometry: gates, drains, rows by bias
+proc okanotch::tables::grid {table key} {
+    set rows [dict create]
     set gates {}
     set drains {}
-    foreach row [dict get $table rows] {
-        lassign $row vgs vds l
-        if {$l != $length} {
-            continue
-        }
-        dict set values $vgs,$vds [lindex $row $index]
+    foreach row [dict get $table index $key] {
+        lassign $row vgs vds
+        dict set rows [expr {double($vgs)}],[expr {double($vds)}] $row
         lappend gates $vgs
         lappend drains $vds
     }
-    if {![dict size $values]} {
-        error "no rows at L = $length in [dict get $table path]"
-    }
-    list [lsort -real -unique $gates] [lsort -real -unique $drains] $values
+    list [lsort -real -unique $gates] [lsort -real -unique $drains] $rows
 }
 
 # bracketing grid points, failing outside the grid
@@ -81,6 +80,9 @@ proc okanotch::tables::bracket {points value name} {
     if {$value < $first || $value > $last} {
         error "$name = $value is outside the table's grid ($first to $last)"
     }
+    if {[llength $points] == 1} {
+        return [list $first $first]
+    }
     for {set i 0} {$i < [llength $points] - 1} {incr i} {
         if {$value <= [lindex $points $i+1]} {
             return [list [lindex $points $i] [lindex $points $i+1]]
@@ -89,25 +91,113 @@ proc okanotch::tables::bracket {points value name} {
     list [lindex $points end-1] $last
 }
 
-# bilinear in VGS and VDS at a tabulated L
-proc okanotch::tables::lookup {table length column vgs vds} {
-    lassign [grid $table $length $column] gates drains values
+# extensive columns of one tabulated geometry, bilinear in VGS and VDS
+proc okanotch::tables::bilinear {table key vgs vds} {
+    variable extensive
+    lassign [grid $table $key] gates drains rows
     lassign [bracket $gates $vgs VGS] g0 g1
     lassign [bracket $drains $vds VDS] d0 d1
-    set corners {}
-    foreach g [list $g0 $g1] {
-        foreach d [list $d0 $d1] {
-            set value [dict get $values $g,$d]
-            if {$value eq "na"} {
-                error "$column is not available at VGS = $g, VDS = $d"
-            }
-            lappend corners $value
-        }
-    }
-    lassign $corners v00 v01 v10 v11
+    set header [dict get $table header]
     set u [expr {$g1 == $g0 ? 0.0 : ($vgs - $g0)/double($g1 - $g0)}]
     set t [expr {$d1 == $d0 ? 0.0 : ($vds - $d0)/double($d1 - $d0)}]
-    expr {(1 - $u)*(1 - $t)*$v00 + (1 - $u)*$t*$v01 + $u*(1 - $t)*$v10 + $u*$t*$v11}
+    set values [dict create]
+    foreach column $extensive {
+        set at [lsearch -exact $header $column]
+        set corners {}
+        foreach g [list $g0 $g1] {
+            foreach d [list $d0 $d1] {
+                lappend corners [lindex [dict get $rows [expr {double($g)}],[expr {double($d)}]] $at]
+            }
+        }
+        lassign $corners v00 v01 v10 v11
+        dict set values $column [expr {(1 - $u)*(1 - $t)*$v00 + (1 - $u)*$t*$v01 + $u*(1 - $t)*$v10 + $u*$t*$v11}]
+    }
+    return $values
+}
+
+# The kit's subcircuit gives the drain area and perimeter by one expression for odd
+# finger counts and another for even ones, each linear in the count at a fixed finger
+# width. Every extensive column is therefore a line in the count within one parity,
+# and a count that is not tabulated lies on the line through two tabulated counts of
+# its parity and finger width.
+proc okanotch::tables::device {table length width fingers vgs vds} {
+    foreach {name value} [list L $length W $width NG $fingers VGS $vgs VDS $vds] {
+        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value]} {
+            error "$name is '$value', which is not a number"
+        }
+    }
+    if {$fingers < 1 || $fingers != round($fingers)} {
+        error "NG = $fingers is not a whole number of fingers"
+    }
+    if {$width <= 0} {
+        error "W = $width um is not positive"
+    }
+    set finger [expr {double($width)/$fingers}]
+    set parity [expr {round($fingers) % 2}]
+    set same {}
+    set fingerWidths {}
+    set lengths {}
+    foreach key [geometries $table] {
+        lassign $key l w n
+        lappend lengths $l
+        if {abs($l - $length) > 1e-9} {
+            continue
+        }
+        lappend fingerWidths [expr {double($w)/$n}]
+        if {abs($w/double($n) - $finger) <= 1e-9*$finger && round($n) % 2 == $parity} {
+            lappend same [list [expr {round($n)}] $key]
+        }
+    }
+    if {![llength $fingerWidths]} {
+        error "no rows at L = $length in [dict get $table path] (lengths [join [lsort -real -unique $lengths] {, }])"
+    }
+    set parityName [expr {$parity ? "odd" : "even"}]
+    if {[llength $same] < 2} {
+        error "[dict get $table path] has [llength $same] $parityName finger counts of [format %g $finger] um at L = $length, a lookup needs two (finger widths [join [lmap value [lsort -real -unique $fingerWidths] {format %g $value}] {, }] um)"
+    }
+
+    # the two tabulated counts of the parity nearest the one asked for
+    set same [lsort -integer -index 0 $same]
+    set nearest [lsort -real -index 1 [lmap entry $same {list $entry [expr {abs([lindex $entry 0] - $fingers)}]}]]
+    lassign [lindex $nearest 0 0] n0 key0
+    lassign [lindex $nearest 1 0] n1 key1
+    set first [bilinear $table $key0 $vgs $vds]
+    set second [bilinear $table $key1 $vgs $vds]
+    set values [dict create]
+    set share [expr {($fingers - $n0)/double($n1 - $n0)}]
+    dict for {column a} $first {
+        dict set values $column [expr {$a + ([dict get $second $column] - $a)*$share}]
+    }
+    derived $values $width $vds
+}
+
+# the ratio columns, by the characterisation's edge rules
+proc okanotch::tables::derived {values width vds} {
+    dict with values {}
+    dict set values ID/W [expr {$ID/($width*1e-6)}]
+    if {$vds == 0 || $ID <= 0} {
+        dict set values gm/ID na
+        dict set values fT na
+    } else {
+        dict set values gm/ID [expr {$gm/$ID}]
+        dict set values fT [expr {$gm/(2*acos(-1)*$Cgg)}]
+    }
+    dict set values Rch [expr {$gds > 0 ? 1.0/$gds : "na"}]
+    dict set values flag [expr {abs($ID) < 1000*$okanotch::characterise::abstol ? "low_current" : "ok"}]
+    return $values
+}
+
+# one column of a drawn device: L, W in um, NG fingers
+proc okanotch::tables::lookup {table column length width fingers vgs vds} {
+    set values [device $table $length $width $fingers $vgs $vds]
+    if {![dict exists $values $column]} {
+        error "no column $column in a lookup (columns [join [dict keys $values] {, }])"
+    }
+    set value [dict get $values $column]
+    if {$value eq "na"} {
+        error "$column is not available at VGS = $vgs, VDS = $vds"
+    }
+    return $value
 }
 
 # two tables within the tolerance, a list of differences
@@ -122,7 +212,7 @@ proc okanotch::tables::compare {committed built} {
         return [list "[dict get $committed path] has [llength $old] rows, [dict get $built path] has [llength $new]"]
     }
     foreach a $old b $new {
-        set where "VGS=[lindex $a 0] VDS=[lindex $a 1] L=[lindex $a 2]"
+        set where "VGS=[lindex $a 0] VDS=[lindex $a 1] L=[lindex $a 2] W=[lindex $a 3] NG=[lindex $a 4]"
         foreach x $a y $b column $header {
             if {$x eq $y} {
                 continue
