@@ -5,10 +5,11 @@ TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout extract tables compact-tables benchmark fastcap signoff test clean
+.PHONY: all layout extract tables compact-tables benchmark fastcap compare paper signoff test clean
 
 all: layout extract
 	$(TCLSH) sizer/okanotch spiral
+	$(TCLSH) sizer/okanotch compare trap_2g4 trap_5g6
 
 layout: build/gds/spiral_test.gds
 
@@ -32,6 +33,12 @@ compact-tables:
 benchmark:
 	$(TCLSH) sizer/okanotch benchmark
 
+compare:
+	$(TCLSH) sizer/okanotch compare trap_2g4 trap_5g6
+
+paper:
+	$(TCLSH) sizer/okanotch paper
+
 # FastCap2 solves outside CI, committed as tables/fastcap_spirals.csv and tables/fastcap_sidewall.csv
 fastcap:
 	$(TCLSH) sizer/okanotch fastcap -sidewall
@@ -44,6 +51,8 @@ signoff: layout extract
 test: layout extract
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	$(TCLSH) sizer/okanotch compare trap_2g4 trap_5g6 || status=1; \
+	$(TCLSH) sizer/okanotch paper || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status
 

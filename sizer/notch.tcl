@@ -24,6 +24,9 @@ proc okanotch::notch::Points {rows places} {
             }
             lappend point [scan $field %g]
         }
+        if {[lindex $point 0] <= 0} {
+            error "$place: frequency [lindex $fields 0] Hz is not positive"
+        }
         if {[llength $points] && [lindex $point 0] <= [lindex $points end 0]} {
             error "$place: frequency [lindex $fields 0] Hz does not rise above $previous Hz"
         }

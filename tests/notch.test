@@ -138,6 +138,10 @@ test notch-list-not-rising {a response whose frequency falls fails} -body {
     okanotch::notch::minimum {{1 0} {3 -1} {2 0}}
 } -returnCodes error -result {response point 3: frequency 2 Hz does not rise above 3 Hz}
 
+test notch-list-zero-frequency {a response that starts at 0 Hz fails} -body {
+    okanotch::notch::minimum {{0 0} {1 -1} {2 0}}
+} -returnCodes error -result {response point 1: frequency 0 Hz is not positive}
+
 test notch-list-three-fields {a response point of three numbers fails} -body {
     okanotch::notch::minimum {{1 0} {2 -1 0} {3 0}}
 } -returnCodes error -result {response point 2: expected frequency and dB, found "2 -1 0"}
