@@ -70,7 +70,7 @@ The table holds every finding of the design review of the plan (the document "De
    * - R12
      - An unbounded sweep grid gives tables of about 80 MB a corner and several minutes each.
      - breaks the CI budget
-     - A fixed grid of 32,912 points a set, full tables built on demand and compact tables committed.
+     - A fixed grid of 394,944 points a set with the finger axes, full tables built on demand and compact tables committed. One run of ``okanotch benchmark`` built the full tables of seven sets in 98 s on 8 cores.
      - The compact tables under tables/, regenerated and compared in CI by tests/tables.test.
    * - R13
      - One series trap of quality factor Q leaves about 6.3 dB of rejection at Q = 15 once its loss at 6.1 GHz is held to 3 dB, before any corner spread.
@@ -129,7 +129,7 @@ Findings of the work
 Review of the step 3 change
 ---------------------------
 
-The second turn of the design review read the split of step 3 into three parts. The rows below are its findings in the project's terms. Only the inductor rows are covered so far.
+The second turn of the design review read the split of step 3 into three parts. The rows below are its findings in the project's terms. The inductor rows and V3 are covered so far.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +153,8 @@ The second turn of the design review read the split of step 3 into three parts. 
    * - V3
      - Cdb of sg13_lv_nmos does not split into a per-finger and a per-device part, because the kit's subcircuit treats odd and even finger counts differently.
      - moves the 5.6 GHz notch
-     - The tables carry finger counts of both parities, or Cdb from the subcircuit's own expressions.
-     - Step 3, second part (pending row okanotch:notch_prediction).
+     - The tables carry one to four fingers of each finger width, and a lookup of any count takes the line through the two tabulated counts of its parity, since each parity's area and perimeter expressions are linear in the count.
+     - tests/tables.test (tables-y-m2, tables-y-m2-next, tables-y-m2-off-grid, tables-y-m1, tables-y-m1-next and tables-lookup-count-line), and ``okanotch compare trap_2g4 trap_5g6`` in CI.
    * - V4
      - A trap_5g6 cell fixed before the study chose the arrangement would set the MIM share of Ceq2 outside its bounds.
      - breaks rejection_5g6 or the faults check

@@ -124,18 +124,23 @@ proc okanotch::command_predict {args} {
     foreach name $args {
         set result [predict::run $name]
         Heading $result
-        puts [format "%-6s %6s %6s %10s %8s %7s %10s %12s %14s" corner VGS/V VDS/V device/fF MIM/fF L/nH predicted/GHz \
-            "flow/GHz" "flow drawn/GHz"]
+        puts [format "%-6s %6s %6s %10s %8s %7s %13s %8s %9s %9s %11s" corner VGS/V VDS/V device/fF MIM/fF L/nH \
+            predicted/GHz flow/fF flow/GHz drawn/fF drawn/GHz]
         foreach row [dict get $result rows] {
             dict with row {}
-            puts [format "%-6s %6.3f %6.3f %10.1f %8.1f %7.3f %13.4f %12.4f %14.4f" $corner $vgs $vds \
+            puts [format "%-6s %6.3f %6.3f %10.1f %8.1f %7.3f %13.4f %8.1f %9.4f %9.1f %11.4f" $corner $vgs $vds \
                 [expr {$device*1e15}] [expr {$mim*1e15}] [expr {$inductance*1e9}] [expr {$predicted/1e9}] \
-                [expr {$saturated/1e9}] [expr {$saturated_drawn/1e9}]]
+                [expr {$saturated_device*1e15}] [expr {$saturated/1e9}] [expr {$saturated_drawn_device*1e15}] \
+                [expr {$saturated_drawn/1e9}]]
         }
         puts ""
     }
+    Legend
+}
+
+proc okanotch::Legend {} {
     puts "flow: capacitances per um of one 10 um finger at VDS = 0.6 V and gm/ID = 10 S/A, times the drawn width"
-    puts "flow drawn: the drawn device at the same saturated bias"
+    puts "drawn: the drawn device at the same saturated bias"
 }
 
 proc okanotch::command_compare {args} {
@@ -144,20 +149,20 @@ proc okanotch::command_compare {args} {
     set compared [predict::compare $args]
     foreach result [dict get $compared results] {
         Heading $result
-        puts [format "%-6s %6s %6s %10s %8s %7s %13s %13s %8s %9s %8s %14s %8s" corner VGS/V VDS/V device/fF MIM/fF L/nH \
-            predicted/GHz simulated/GHz miss flow/GHz miss "flow drawn/GHz" miss]
+        puts [format "%-6s %6s %6s %10s %8s %7s %13s %13s %8s %8s %9s %8s %9s %11s %8s" corner VGS/V VDS/V device/fF MIM/fF \
+            L/nH predicted/GHz simulated/GHz miss flow/fF flow/GHz miss drawn/fF drawn/GHz miss]
         foreach row [dict get $result rows] {
             dict with row {}
-            puts [format "%-6s %6.3f %6.3f %10.1f %8.1f %7.3f %13.4f %13.4f %+7.2f%% %9.4f %+7.2f%% %14.4f %+7.2f%%" \
+            puts [format "%-6s %6.3f %6.3f %10.1f %8.1f %7.3f %13.4f %13.4f %+7.2f%% %8.1f %9.4f %+7.2f%% %9.1f %11.4f %+7.2f%%" \
                 $corner $vgs $vds [expr {$device*1e15}] [expr {$mim*1e15}] [expr {$inductance*1e9}] \
                 [expr {$predicted/1e9}] [expr {$simulated/1e9}] [expr {100*[notch::miss $predicted $simulated]}] \
-                [expr {$saturated/1e9}] [expr {100*[notch::miss $saturated $simulated]}] \
-                [expr {$saturated_drawn/1e9}] [expr {100*[notch::miss $saturated_drawn $simulated]}]]
+                [expr {$saturated_device*1e15}] [expr {$saturated/1e9}] [expr {100*[notch::miss $saturated $simulated]}] \
+                [expr {$saturated_drawn_device*1e15}] [expr {$saturated_drawn/1e9}] \
+                [expr {100*[notch::miss $saturated_drawn $simulated]}]]
         }
         puts ""
     }
-    puts "flow: capacitances per um of one 10 um finger at VDS = 0.6 V and gm/ID = 10 S/A, times the drawn width"
-    puts "flow drawn: the drawn device at the same saturated bias"
+    Legend
 
     set judgement [dict get $compared judgement]
     set worst [dict get $judgement worst]
