@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout extract tables compact-tables benchmark fastcap compare paper signoff test clean
+.PHONY: all layout extract tables compact-tables benchmark fastcap compare paper study signoff test clean
 
 all: layout extract
 	$(TCLSH) sizer/okanotch spiral
@@ -39,6 +39,9 @@ compare:
 paper:
 	$(TCLSH) sizer/okanotch paper
 
+study:
+	$(TCLSH) sizer/okanotch study
+
 # FastCap2 solves outside CI, committed as tables/fastcap_spirals.csv and tables/fastcap_sidewall.csv
 fastcap:
 	$(TCLSH) sizer/okanotch fastcap -sidewall
@@ -53,6 +56,7 @@ test: layout extract
 	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	$(TCLSH) sizer/okanotch compare trap_2g4 trap_5g6 || status=1; \
 	$(TCLSH) sizer/okanotch paper || status=1; \
+	$(TCLSH) sizer/okanotch study || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status
 

@@ -96,7 +96,7 @@ A second reading of the plan and the specification found the cases below. Each w
      - ngspice puts the 50 ohm source at the corner temperature, so at ss 85 °C a bench that divides by the source's own noise refers NF to 358 K instead of 290 K and reads low. A probe of a matched 50 ohm pad at 85 °C read 3.01 dB that way, against 3.49 dB referred to 290 K, the hand value 1 + 358/290. The same probe showed that ngspice 45 mishandles the resistor's instance parameter temp in noise (temp=16.85 read 3.67 dB), while dtemp gives the hand value.
      - breaks NF rows
      - Every noise bench and the sizer refer NF to 290 K. The source resistor carries dtemp equal to 16.85 °C less the corner temperature, and the output noise is divided by 4k·290·50 times the squared gain.
-     - The noise benches of step 6 (pending rows okanotch:nf_reference and okanotch:nf_crosscheck).
+     - benches/uwb_lna_noise.spice with its NF cross-check, and tests/lna.test (lna-pad-nf-ss, lna-pad-nf-tt and lna-pad-nf-ff against 1 + (L − 1)·T/290 for a matched pad).
    * - S2
      - An extraction of wiring capacitance alone misses the leads of a trap. A lead 150 um long and 10 um wide adds about 0.11 nH (Grover's straight-bar expression), which lowers a notch set by L2 = 2.84 nH by 1.9%, and with ss and wcs passives the centre leaves a window of −3.0% to +1.3%. Vias, fingers and lower-metal leads add about 1.7 ohm of loss.
      - breaks rejection_5g6
@@ -118,8 +118,8 @@ Findings of the work
    * - W1
      - The plan asks for L1 of at least 6 nH (R7) and a self-resonance of at least 14 GHz for every spiral. ``okanotch inductor -l 6n -f 2.4g -srf 14g`` refuses the target, because no 6 nH spiral of its grid within 250 um reaches 14 GHz in the model. The highest, w = 2 um, s = 12 um, d = 69.01 um and nr_r = 6, resonates at 12.87 GHz with a Q of 3.4 at 2.4 GHz, and the drawn L1 of spiral_test resonates at 9.72 GHz with a Q of 8.5. The sidewall capacitance between the outer rings sets the resonance, and FastCap2 put it 1.2 to 1.9 times higher than the model first had it (V1).
      - breaks the inductor budget
-     - None yet. The front-end study must weigh L1 against its resonance, for instance L1 split into two spirals in series or a smaller L1 with the noise budget recast.
-     - The row srf1 of spiral_test, out of reach with three recorded attempts, and step 3 (pending row okanotch:front_end_study).
+     - The front-end study runs the candidates with the 6 nH L1 and with a 4 nH L1 that resonates at 14.07 GHz (doc/front_end_study.rst, section L1 against its resonance). The choice is step 3's third part.
+     - The row srf1 of spiral_test, out of reach with three recorded attempts, ``okanotch study -l1 4n``, and step 3 (pending row okanotch:front_end_study).
    * - W2
      - Magic's capacitance for a spiral drawn by the generator is less than half the model's Cox, because the fill-block marker over the spiral takes the fringe out of Magic's result. The own extraction still holds more than half of Magic's capacitance, so signoff's pex passes, but Magic gives no second estimate of Cox for the drawn octagon.
      - weakens the model check

@@ -31,6 +31,8 @@ Commands
      - prints the predicted notches beside the S21 minima that ngspice finds on the benches
    * - ``okanotch paper``
      - prints the capacitances that the paper's 0.18 um example implies beside SG13G2's
+   * - ``okanotch study ?-l1 L? ?CANDIDATE ...?``
+     - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc/front_end_study.rst)
 
 The options of ``characterise`` are these.
 

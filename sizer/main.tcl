@@ -9,6 +9,7 @@ namespace eval okanotch {
         predict "BENCH ... prints the predicted notches of trap_2g4 and trap_5g6 at tt, ss and ff"
         compare "BENCH ... prints the predicted notches beside the S21 minima that ngspice finds"
         paper "prints the capacitances that the paper's 0.18 um example implies beside SG13G2's"
+        study "?-l1 L? ?CANDIDATE ...? sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff"
     }
 }
 
@@ -205,5 +206,129 @@ proc okanotch::command_paper {args} {
                 [expr {$sum*1e15}]]
         }
         puts "  sum: [expr {$implied_name eq "Cgd2" ? "Cgd" : "Cgs + Cgd"}], the term that the equation names"
+    }
+}
+
+proc okanotch::command_study {args} {
+    set names {}
+    while {[llength $args]} {
+        set args [lassign $args word]
+        if {$word eq "-l1"} {
+            if {![llength $args]} {
+                error "option -l1 needs a target inductance at 2.4 GHz, such as 4n"
+            }
+            set args [lassign $args target]
+            dict set study::spirals L1 [list -l $target -f 2.4g -srf 14g]
+            set study::variant _l1_$target
+        } else {
+            lappend names $word
+        }
+    }
+    if {![llength $names]} {
+        set names [dict keys $study::candidates]
+    }
+    foreach name $names {
+        study::candidate $name
+    }
+    set rows [study::limits]
+    set failures {}
+    foreach name $names {
+        set result [study::run $name]
+        set sized [dict get $result sized]
+        set sizes [dict get $sized sizes]
+        puts "$name: [dict get [study::candidate $name] about]"
+        puts "netlist [file join build study $name$study::variant uwb_lna.spice]"
+        set mims {}
+        foreach key {C1 C2 C2_output} {
+            if {[regexp "X$key " [okanotch::read [dict get $result netlist]]]} {
+                lappend mims "$key [dict get $sizes mim $key w] um square"
+            }
+        }
+        set spirals {}
+        foreach key {L1 L2g L2} {
+            if {[dict exists $result resonances $key]} {
+                set geometry [dict get $sizes spiral $key]
+                lappend spirals [format "%s w=%g s=%g d=%g nr_r=%d self-resonance %.2f GHz" $key [dict get $geometry w] \
+                    [dict get $geometry s] [dict get $geometry d] [dict get $geometry nr_r] \
+                    [expr {[dict get $result resonances $key]/1e9}]]
+            }
+        }
+        puts "traps: [join $mims {, }]"
+        foreach {key label} {share "MIM share of Ceq2 at M1's gate" share_output "MIM share of Ceq2 at the buffer's drain"} {
+            if {[dict exists $sized $key]} {
+                puts [format "  %s %.1f%%" $label [expr {100*[dict get $sized $key]}]]
+            }
+        }
+        puts [format "  M2 W=%g um NG=%d" [dict get $sizes device M2 w] [dict get $sizes device M2 ng]]
+        foreach line $spirals {
+            puts "  $line"
+        }
+        puts [format "%-26s %10s %10s %10s" figure tt ss ff]
+        foreach {label kind figure format} {
+            "S11 low band worst/dB" sp s11_low_max_db %10.2f
+            "S11 high band worst/dB" sp s11_high_max_db %10.2f
+            "S21 low band least/dB" sp s21_low_min_db %10.2f
+            "S21 high band least/dB" sp s21_high_min_db %10.2f
+            "NF 3.1 GHz/dB" noise nf_3g1_db %10.2f
+            "NF 4.75 GHz/dB" noise nf_4g75_db %10.2f
+            "NF 6.1 GHz/dB" noise nf_6g1_db %10.2f
+            "NF 10.6 GHz/dB" noise nf_10g6_db %10.2f
+            "rejection_5g6/dB" sp rejection_5g6_db %10.2f
+            "rejection_2g4/dB" sp rejection_2g4_db %10.2f
+            "supply current/mA" sp idd_ma %10.2f
+            "K least, to 20 GHz" sp k_min %10.3f
+        } {
+            set line [format "%-26s" $label]
+            foreach corner {tt ss ff} {
+                append line [format " $format" [dict get $result corners $corner $kind $figure]]
+            }
+            puts $line
+        }
+        set line [format "%-26s" "rd of M1/ohm"]
+        foreach corner {tt ss ff} {
+            append line [format " %10.2f" [dict get $result corners $corner rd]]
+        }
+        puts $line
+        set line [format "%-26s" "NF cross-check worst/dB"]
+        foreach corner {tt ss ff} {
+            set check [dict get $result corners $corner crosscheck]
+            append line [format " %10.3f" [dict get $check worst difference]]
+            if {[dict get $check verdict] ne "pass"} {
+                lappend failures "$name at $corner: the NF cross-check differs by [format %.3f [dict get $check worst difference]] dB"
+            }
+        }
+        puts $line
+        foreach corner {tt ss ff} {
+            set figures [dict merge [dict get $result corners $corner sp] [dict get $result corners $corner noise]]
+            set judged [study::misses $figures $rows {sp noise}]
+            set missed [dict get $judged missed]
+            puts "misses at $corner: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
+            if {$corner eq "ff"} {
+                puts "not simulated here: [join [dict get $judged unrun] {, }]"
+            }
+        }
+
+        if {"cancelled" in [dict get [study::candidate $name] traps]} {
+            set cancelled [study::cancellation $sizes]
+            puts [format "%-10s %12s %12s %8s %10s" case r_passive/ohm r_trap/ohm share i_bias/uA]
+            dict for {case figures} [dict get $cancelled results] {
+                if {[string match sample* $case]} {
+                    continue
+                }
+                puts [format "%-10s %12.3f %12.3f %8.3f %10.1f" $case [dict get $figures r_passive_ohm] \
+                    [dict get $figures r_trap_ohm] [cancel::cancelled $figures] [dict get $figures i_bias_ua]]
+            }
+            set summary [cancel::summary [dict get $cancelled results]]
+            puts [format "%d samples: r_trap %.3f to %.3f ohm, share %.3f to %.3f" [dict get $summary count] \
+                [dict get $summary r_trap_ohm least] [dict get $summary r_trap_ohm greatest] \
+                [dict get $summary share least] [dict get $summary share greatest]]
+            set judgement [dict get $cancelled judgement]
+            puts [format "worst cancelled share %.3f at %s, bound %g" [dict get $judgement share] [dict get $judgement case] \
+                [dict get $judgement bound]]
+        }
+        puts ""
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
     }
 }

@@ -1,0 +1,16 @@
+* gain stage with notches at 2.4 GHz and 5.6 GHz and a dip at 8.0 GHz in the high band
+.subckt uwb_lna RFIN RFOUT VDD VSS
+Rin RFIN VSS 50
+Rdip1 RFIN a1 5
+Ldip1 a1 b1 10n
+Cdip1 b1 VSS 439.762f
+Rdip2 RFIN a2 5
+Ldip2 a2 b2 10n
+Cdip2 b2 VSS 80.7726f
+Rdip3 RFIN a3 15
+Ldip3 a3 b3 10n
+Cdip3 b3 VSS 39.5786f
+Edrive drive VSS RFIN VSS 4
+Rout drive RFOUT 50 noisy=0
+Rfeedback RFIN RFOUT 1meg noisy=0
+.ends
