@@ -16,7 +16,7 @@ The table holds every finding of the design review of the plan (the document "De
      - With the 5.6 GHz trap across the input, S11 at 6.1 GHz and rejection_5g6 cannot both be met. A trap reactance large enough for S11 leaves 4 to 5 dB of rejection at a TopMetal2 Q of 15.
      - breaks rows
      - The node of the 5.6 GHz trap is not fixed. The sizer computes S11, NF and both rejections together for three arrangements before any trap is drawn, and the choice is recorded here.
-     - Step 3, the front-end study (pending row okanotch:front_end_study).
+     - ``okanotch size uwb_lna`` (doc Front-end study, section Choice): the chosen trap at the buffer's drain meets s11_low_band, s11_high_band and rejection_5g6 at every corner.
    * - R2
      - With X and Y at the gate level of M4, M1 has little overdrive. Its channel resistance rises from about 75 ohm at tt to 287 ohm at ss 85 °C and 1.14 V, and M1 is off at ss −40 °C.
      - breaks rows
@@ -26,12 +26,12 @@ The table holds every finding of the design review of the plan (the document "De
      - A symmetric ±2.5% notch window includes cases with 6.3 dB of rejection. Cdb of M2 moves against Cgd, so the MOS part does not offset the MIM at the cap corners, and the trap loss was optimistic. A trim is the same at every corner and cannot narrow the spread.
      - breaks rejection_5g6
      - The sizer derives an asymmetric window from the trap loss at ss 85 °C, applies the passive corners with the MOS tables of the same corner, and prints the rejection at each. The inductor model carries the metal's temperature coefficient. No trim is part of the design.
-     - Steps 3 and 5. The temperature coefficient is in the inductor model (doc Inductor model).
+     - ``okanotch size uwb_lna``: the window of −2.71% to +0.89% from the trap loss at ss 85 °C, with the notch inside it at every corner, and tests/choice.test (choice-window-hand). The temperature coefficient is in the inductor model (doc Inductor model). Step 5 holds the drawn trap to it.
    * - R4
      - With the MIM at 5% of Ceq2, doubling C2 moves the notch by only 2 to 3% and rejection_5g6 still passes, so the planted fault escapes.
      - breaks the faults check
      - The MIM share of Ceq2 is a sizer output bounded on both sides, printed with the rejection under a doubled C2 at every corner. The design is never weakened to catch the fault.
-     - Step 5 for the bounds, step 8 for the fault (pending row okanotch:faults).
+     - ``okanotch size uwb_lna``: the bounds of 2.4% to 29.5% with the design's share at 10.5%, and C2 doubled leaving 4.67, 3.05 and 6.48 dB at tt, ss and ff; tests/choice.test (choice-lower-*, choice-upper-*). The fault entry itself is step 8 (pending row okanotch:faults).
    * - R5
      - The kit's LVS deck counts turns as separate TopMetal2 pieces and measures the diameter from the core's extent, so a plain spiral with one underpass is read with the wrong turns and a zero diameter, and LVS fails on every inductor cell.
      - breaks LVS of every inductor cell
@@ -41,17 +41,17 @@ The table holds every finding of the design review of the plan (the document "De
      - With a reactive Y node the ratio that nulls M1's noise is near quadrature and changes sign across the notch, so no balanced point exists and 0.3 to 1.5 dB of NF is lost.
      - costs NF margin
      - Rf from Z to Y makes Y resistive in band. The noise-factor expressions are derived again for this arrangement and the sizer prints the null ratio's magnitude and phase at the band edges.
-     - Step 6 (pending row okanotch:mismatch_sizing).
+     - ``okanotch size uwb_lna`` prints the null ratio at the band edges, 1.92 at +154° at 3.1 GHz to 0.70 at +139° at 10.6 GHz for the first-cut pair. The mismatch sizing is step 6 (pending row okanotch:mismatch_sizing).
    * - R7
      - The trap skirts divide the signal ahead of M3 and M4 by 5 to 7 dB at the band edges. A 50 ohm termination at X costs at least 3 dB. The target was set on a 95th percentile while the row takes every sample.
      - breaks NF rows
      - No resistive termination. The NF budget is cascaded per band edge at ss 85 °C, L1 is at least 6 nH, and the target is the largest of 30 samples.
-     - Steps 3 and 6 (pending rows uwb_lna:spec:nf_low_band and nf_high_band).
+     - ``okanotch size uwb_lna`` and ``okanotch study``: NF at the four band edges of every candidate at tt, ss and ff, with the best of three attempts recorded (doc Front-end study). Step 6 (pending rows uwb_lna:spec:nf_low_band and nf_high_band).
    * - R8
      - The stage budgets added to more than their total, and the current of a mirrored design rises to about 9.8 mA at ff −40 °C with bcs resistors. Fixed gate biases exceed 10 mA.
      - breaks supply_current
      - 7.8 mA nominal, every stage a mirror copy of one reference, M2 counted at its worst corner, and the ff −40 °C current printed by the sizer.
-     - Step 3 onward (pending row uwb_lna:spec:supply_current).
+     - ``okanotch size uwb_lna``: 9.58 mA at ff −40 °C for the chosen design, every stage a mirror copy of one reference. The block's own netlist is pending (row uwb_lna:spec:supply_current).
    * - R9
      - Switching the model's substrate branch off after layout and keeping Magic's lossless capacitance to VSS removes about 0.2 dB of loss per port at 10 GHz and flatters the traps.
      - optimistic NF after extraction
@@ -76,7 +76,7 @@ The table holds every finding of the design review of the plan (the document "De
      - One series trap of quality factor Q leaves about 6.3 dB of rejection at Q = 15 once its loss at 6.1 GHz is held to 3 dB, before any corner spread.
      - breaks rejection_5g6
      - The front-end study includes the 5.6 GHz rejection shared between two traps isolated by gain, sized from one C2 parameter, and the sizer prints the rejection against Q.
-     - Step 3 (pending row okanotch:front_end_study).
+     - ``okanotch size uwb_lna``: the model's centred rejection of 5.1 to 13.3 dB for a Q of 10 to 30 at the buffer's drain, and ``okanotch study``: 14.3 dB at tt from two traps.
 
 Second review
 -------------
@@ -96,7 +96,7 @@ A second reading of the plan and the specification found the cases below. Each w
      - ngspice puts the 50 ohm source at the corner temperature, so at ss 85 °C a bench that divides by the source's own noise refers NF to 358 K instead of 290 K and reads low. A probe of a matched 50 ohm pad at 85 °C read 3.01 dB that way, against 3.49 dB referred to 290 K, the hand value 1 + 358/290. The same probe showed that ngspice 45 mishandles the resistor's instance parameter temp in noise (temp=16.85 read 3.67 dB), while dtemp gives the hand value.
      - breaks NF rows
      - Every noise bench and the sizer refer NF to 290 K. The source resistor carries dtemp equal to 16.85 °C less the corner temperature, and the output noise is divided by 4k·290·50 times the squared gain.
-     - benches/uwb_lna_noise.spice with its NF cross-check, and tests/lna.test (lna-pad-nf-ss, lna-pad-nf-tt and lna-pad-nf-ff against 1 + (L − 1)·T/290 for a matched pad).
+     - benches/uwb_lna_noise.spice with its NF cross-check in every run of ``okanotch size uwb_lna``, and tests/lna.test (lna-pad-nf-ss, lna-pad-nf-tt and lna-pad-nf-ff against 1 + (L − 1)·T/290 for a matched pad).
    * - S2
      - An extraction of wiring capacitance alone misses the leads of a trap. A lead 150 um long and 10 um wide adds about 0.11 nH (Grover's straight-bar expression), which lowers a notch set by L2 = 2.84 nH by 1.9%, and with ss and wcs passives the centre leaves a window of −3.0% to +1.3%. Vias, fingers and lower-metal leads add about 1.7 ohm of loss.
      - breaks rejection_5g6
@@ -118,8 +118,8 @@ Findings of the work
    * - W1
      - The plan asks for L1 of at least 6 nH (R7) and a self-resonance of at least 14 GHz for every spiral. ``okanotch inductor -l 6n -f 2.4g -srf 14g`` refuses the target, because no 6 nH spiral of its grid within 250 um reaches 14 GHz in the model. The highest, w = 2 um, s = 12 um, d = 69.01 um and nr_r = 6, resonates at 12.87 GHz with a Q of 3.4 at 2.4 GHz, and the drawn L1 of spiral_test resonates at 9.72 GHz with a Q of 8.5. The sidewall capacitance between the outer rings sets the resonance, and FastCap2 put it 1.2 to 1.9 times higher than the model first had it (V1).
      - breaks the inductor budget
-     - The front-end study runs the candidates with the 6 nH L1 and with a 4 nH L1 that resonates at 14.07 GHz (doc/front_end_study.rst, section L1 against its resonance). The choice is step 3's third part.
-     - The row srf1 of spiral_test, out of reach with three recorded attempts, ``okanotch study -l1 4n``, and step 3 (pending row okanotch:front_end_study).
+     - A 4 nH L1 that resonates at 14.07 GHz, chosen by the front-end study over the 6 nH L1 (doc Front-end study, sections L1 against its resonance and Choice). Its cost is NF at 3.1 GHz.
+     - ``okanotch size uwb_lna`` (attempt 2 chosen). The row srf1 of spiral_test stays out of reach for the 6 nH spiral with three recorded attempts.
    * - W2
      - Magic's capacitance for a spiral drawn by the generator is less than half the model's Cox, because the fill-block marker over the spiral takes the fringe out of Magic's result. The own extraction still holds more than half of Magic's capacitance, so signoff's pex passes, but Magic gives no second estimate of Cox for the drawn octagon.
      - weakens the model check
@@ -129,7 +129,7 @@ Findings of the work
 Review of the step 3 change
 ---------------------------
 
-The second turn of the design review read the split of step 3 into three parts. The rows below are its findings in the project's terms. The inductor rows and V3 are covered so far.
+The second turn of the design review read the split of step 3 into three parts. The rows below are its findings in the project's terms.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,35 @@ The second turn of the design review read the split of step 3 into three parts. 
      - A trap_5g6 cell fixed before the study chose the arrangement would set the MIM share of Ceq2 outside its bounds.
      - breaks rejection_5g6 or the faults check
      - The traps of the notch prediction are benches. The cell schematics follow the choice.
-     - Step 3, third part (pending row okanotch:front_end_study).
+     - ``okanotch size uwb_lna``: M2 of 490 um brings the MIM share to 10.5%, inside its bounds. The trap_5g6 cell follows the choice in step 5.
    * - V5
      - A converged FastCap2 solve does not fit CI.
      - breaks the CI budget
      - ``make fastcap`` solves outside CI and commits generated tables. CI reruns one coarse spiral and one pair of lines against their rows.
      - tests/fastcap.test (fastcap-coarse-table, fastcap-sidewall-table).
+
+Front-end choice
+----------------
+
+``okanotch size uwb_lna`` ran the four arrangements of the plan in three attempts and chose the 5.6 GHz trap at the buffer's drain with a 4 nH L1 (doc Front-end study, section Choice, which holds every figure). The table gives the row-corner pairs that each arrangement missed in each attempt, of 27 without the stretch rows, and the rows besides S21 that ``okanotch study`` found it missing in attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Missed in attempts 1, 2 and 3
+     - Rows missed besides S21 in attempt 1
+   * - paper, both traps at M1's gate
+     - 23, 21, 20
+     - NF in both bands, S11 in both bands, both rejections
+   * - after_gain, the 5.6 GHz trap at the buffer's drain
+     - 13, 10, 14
+     - nf_low_band at tt and ss, nf_high_band at ss, s11_high_band, rejection_5g6 at ff
+   * - two_traps, a trap at each
+     - 20, 20, 20
+     - NF in both bands, S11 in both bands, rejection_2g4
+   * - cancelled, one loss-cancelled trap at M1's gate
+     - 23, 20, 20
+     - NF in both bands, S11 in both bands, both rejections
+
+The trap at the buffer's drain is chosen because it leaves the input to the 2.4 GHz trap and the match, so S11 holds in both bands, and because its node is low in impedance and in the signal path, where a 2.8 nH spiral of Q 18 gives 8.92 dB or more of rejection at every corner once M2 brings the MIM share inside its bounds and the notch is centred in its window. The gate-node arrangements need a spiral of 5 to 6 nH beside L1 to place both zeros at all, which costs S11 and the low band's NF. The rows that no arrangement closes, s21_low_band, s21_high_band, nf_low_band and nf_high_band, stay listed with the best figure of each attempt. The first-cut pair and buffer of steps 6 and 7 are where they close.

@@ -1,7 +1,7 @@
 Front-end study
 ===============
 
-The front-end study compares four arrangements of uwb_lna's two notches on complete first-cut schematics, before any trap cell is drawn. ``okanotch study`` sizes each candidate, writes it as build/study/CANDIDATE/uwb_lna.spice, and simulates it with the testbenches below at tt, ss and ff. The choice between the candidates, the notch window and the MIM-share bounds follow in the next part of the study.
+The front-end study compares four arrangements of uwb_lna's two notches on complete first-cut schematics, before any trap cell is drawn. ``okanotch study`` sizes each candidate, writes it as build/study/CANDIDATE/uwb_lna.spice, and simulates it with the testbenches below at tt, ss and ff. ``okanotch size uwb_lna`` runs the study three times, chooses the arrangement, derives the notch window and the MIM-share bounds for it, and writes its sizes to design/uwb_lna.sizes.spice (section Choice).
 
 Common first cut
 ----------------
@@ -28,7 +28,7 @@ Every candidate shares one core. Only the kit's sg13_lv_nmos, cap_cmim and rppd 
    * - M2's gate
      - a quarter of VDD from an rppd divider decoupled by 10 pF
 
-The pair shares 5.2 mA, 26 fingers of 10 um. Its split and Rf come from equations 5 to 9 of "Interference Rejection in UWB LNA using Front-End Triode MOSFET" with H = 1, since rd of a few ohms makes X and Y carry the same signal. Rf = 50·(1 + (gm3 + gm4)·RL′) matches the input, with RL′ the load of Z, and the split is the one whose gm4·Rx comes nearest gm3·Ry, the balanced cancellation of M1's noise. The first cut takes 5 fingers for M3 and 21 for M4. It is the nominal optimum, not yet the mismatch-robust point of step 6.
+The pair shares 5.2 mA, 26 fingers of 10 um. Its split and Rf come from equations 5 to 9 of "Interference Rejection in UWB LNA using Front-End Triode MOSFET" with H = 1, since rd of a few ohms makes X and Y carry the same signal. Rf = 50·(1 + (gm3 + gm4)·RL′) matches the input, with RL′ the load of Z, and the split is the one whose gm4·Rx comes nearest gm3·Ry, the balanced cancellation of M1's noise. The first cut takes 6 fingers for M3 and 20 for M4. It is the nominal optimum, not yet the mismatch-robust point of step 6.
 
 Arrangements
 ------------
@@ -246,3 +246,201 @@ L1 against its resonance
 ------------------------
 
 The 6 nH L1 resonates at 10.75 GHz in the model, inside the high band. A 4 nH L1 (w = 9 um, s = 8 um, d = 120.01 um, nr_r = 4) resonates at 14.07 GHz. In the after_gain candidate it brings S11 under −8 dB in both bands at every corner and raises rejection_2g4 to 10.3 dB or more, at the cost of 0.8 dB of NF at 3.1 GHz (6.38 against 5.55 dB at tt), where the trap's skirt is nearer the band. In the paper's arrangement it helps neither S11 nor NF.
+
+Choice
+------
+
+``okanotch size uwb_lna`` runs the four arrangements in three attempts and scores every run against the locked rows at tt, ss and ff. The stretch rows are left out of the score. A candidate that meets every row would win by its least margin. None does, so the score is the count of rows and corners missed, then the total shortfall.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - Attempt
+     - First cut
+   * - 1
+     - L1 of 6 nH (``-l 6n -f 2.4g -srf 10.6g``), RL = 110 ohm
+   * - 2
+     - L1 of 4 nH (``-l 4n -f 2.4g -srf 14g``), which resonates at 14.07 GHz, RL = 110 ohm
+   * - 3
+     - L1 of 4 nH and RL = 150 ohm for gain
+
+One run of ``okanotch size uwb_lna`` printed the scores and everything below.
+
+.. list-table:: Rows and corners missed, and the total shortfall in dB
+   :header-rows: 1
+
+   * - Arrangement
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - paper
+     - 23, 60.57
+     - 21, 65.19
+     - 20, 66.40
+   * - after_gain
+     - 13, 47.84
+     - 10, 47.78
+     - 14, 46.59
+   * - two_traps
+     - 20, 101.36
+     - 20, 104.50
+     - 20, 106.40
+   * - cancelled
+     - 23, 59.76
+     - 20, 69.74
+     - 20, 70.68
+
+The choice is after_gain in attempt 2, the 5.6 GHz trap at the buffer's drain with the 4 nH L1. It misses the fewest rows and corners, its input meets s11_low_band and s11_high_band at every corner, and its trap sits at a low-impedance node in the signal path, where a 2.8 nH spiral of Q 18 serves it. The gate-node traps need a larger spiral of lower Q beside L1 and load the input.
+
+No arrangement closes four rows in any attempt. Each stays listed with the best worst-corner figure of each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - s21_low_band (at least 10 dB)
+     - 5.32 dB, cancelled
+     - 5.07 dB, cancelled
+     - 5.29 dB, cancelled
+   * - s21_high_band (at least 10 dB)
+     - 4.19 dB, paper
+     - 3.18 dB, paper
+     - 2.93 dB, paper
+   * - nf_low_band (at most 5.5 dB)
+     - 6.41 dB, after_gain
+     - 7.12 dB, cancelled
+     - 6.82 dB, after_gain
+   * - nf_high_band (at most 5.5 dB)
+     - 5.94 dB, after_gain
+     - 5.92 dB, after_gain
+     - 5.67 dB, after_gain
+
+Notch window and MIM share
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window is the range of notch offsets from 5.6 GHz within which rejection_5g6 holds its 8 dB in a one-resonator model. The model is the trap branch alone at ss 85 °C, a series resistance at its resonance and the inductance from its reactance slope, placed across the impedance of the buffer's drain with the trap left out, on the S21 of the block with the trap left out, both at ss over the bands. tests/choice.test holds the model once against a hand calculation with a flat gain, a 25 ohm node, 5 ohm of loss and 2.84 nH, where the window is −2.75% to +1.25%.
+
+The MIM share of Ceq2 is C2 over C2 + Cgd2 + Cdb2, the device capacitances from the tables at each corner's bias. Its lower bound is the least share at which C2 doubled moves the notch below the window at some corner, so that the fault fails rejection_5g6. Its upper bound is the greatest share that keeps the notch inside the window at ff with bcs and at ss with wcs, with the MIM's spread at those corners from the kit's model and the rest of each corner's offset taken from the design. The sizer brings M2's finger count to the middle of the bounds and tunes the tt notch so that the corners' spread leaves equal margins to both edges of the window, in at most three rounds.
+
+.. list-table:: Refinement
+   :header-rows: 1
+
+   * - Round
+     - M2
+     - tt notch tuned to
+     - MIM share at tt
+     - Bounds
+   * - first cut
+     - 40 fingers
+     - 5.6000 GHz
+     - 25.2%
+     - 3.5% to 13.9%, outside
+   * - 1
+     - 49 fingers
+     - 5.5369 GHz
+     - 10.5%
+     - 2.4% to 29.5%, inside, every corner's notch inside the window
+
+The trap branch had 5.73 ohm at its resonance of 5.4910 GHz at ss 85 °C and 2.871 nH, which gives a window of −2.71% to +0.89% with its peak of 9.28 dB at −0.65%.
+
+.. list-table:: The chosen arrangement's notch
+   :header-rows: 1
+
+   * - Corner
+     - Notch
+     - Offset
+     - MIM share
+     - rejection_5g6, C2 doubled
+   * - tt
+     - 5.5557 GHz
+     - −0.79%
+     - 10.5%
+     - 4.67 dB
+   * - ss
+     - 5.5143 GHz
+     - −1.53%
+     - 11.3%
+     - 3.05 dB
+   * - ff
+     - 5.5964 GHz
+     - −0.07%
+     - 9.6%
+     - 6.48 dB
+
+C2 doubled fails rejection_5g6 at every corner, so the planted fault of the specification is caught on the design as sized. The model's centred rejection at the buffer's drain was 5.1, 7.9, 10.0, 11.8 and 13.3 dB for a trap Q of 10, 15, 20, 25 and 30.
+
+The chosen design
+~~~~~~~~~~~~~~~~~
+
+.. list-table:: after_gain as sized, tt / ss / ff
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - S11 low band worst (dB)
+     - −9.53 / −9.88 / −8.51
+   * - S11 high band worst (dB)
+     - −8.79 / −8.75 / −8.43
+   * - S21 low band least (dB)
+     - 4.01 / 2.48 / 5.46
+   * - S21 high band least (dB)
+     - 1.69 / 0.61 / 2.71
+   * - NF 3.1, 4.75, 6.1 and 10.6 GHz at tt (dB)
+     - 6.39, 4.98, 5.08, 4.72
+   * - NF 3.1, 4.75, 6.1 and 10.6 GHz at ss (dB)
+     - 7.20, 5.95, 5.93, 5.60
+   * - NF 3.1, 4.75, 6.1 and 10.6 GHz at ff (dB)
+     - 5.48, 3.87, 4.05, 3.78
+   * - rejection_5g6 (dB)
+     - 9.18 / 8.92 / 9.50
+   * - rejection_2g4 (dB)
+     - 13.72 / 10.12 / 12.55
+   * - supply current (mA)
+     - 8.56 / 7.58 / 9.58
+   * - K least, to 20 GHz
+     - 0.372 / 0.551 / 0.221
+   * - rd of M1 (ohm)
+     - 5.96 / 6.96 / 5.35
+
+It misses s21_low_band and s21_high_band at every corner, nf_low_band at tt and ss and nf_high_band at ss, and the stretch rows s12_both_bands and stability_k. It meets s11_low_band, s11_high_band, rejection_5g6, rejection_2g4 and supply_current at every corner.
+
+The ratio of M1's noise through M3 to that through M4 at Z, which is −1 where the noise cancels, had a magnitude of 1.92, 1.49, 1.37 and 0.70 at phases of +154°, +154°, +151° and +139° at 3.1, 4.75, 6.1 and 10.6 GHz. The first-cut pair leans to M3, and the mismatch sizing of step 6 starts from these figures.
+
+.. list-table:: Predicted notches beside ngspice
+   :header-rows: 1
+
+   * - Corner
+     - 2.4 GHz notch, predicted
+     - ngspice
+     - Miss
+     - 5.6 GHz notch, predicted
+     - ngspice
+     - Miss
+   * - tt
+     - 2.3999 GHz
+     - 2.3887 GHz
+     - +0.47%
+     - 5.5368 GHz
+     - 5.5557 GHz
+     - −0.34%
+   * - ss
+     - 2.3099 GHz
+     - 2.2973 GHz
+     - +0.55%
+     - 5.4991 GHz
+     - 5.5143 GHz
+     - −0.27%
+   * - ff
+     - 2.5001 GHz
+     - 2.4909 GHz
+     - +0.37%
+     - 5.5723 GHz
+     - 5.5964 GHz
+     - −0.43%
+
+The predictions are equations 3 and 4 with the MIM of the kit's model at the corner, the device capacitances from the corner's tables at the operating point and the inductor model's effective inductance at the corner's temperature. A miss over 10% fails the command.
+
+design/uwb_lna.sizes.spice holds every size of the chosen design as .param lines, with one C2 parameter for the trap's MIM. ``make`` writes it, and CI builds it again with ``okanotch size uwb_lna -check`` and fails on any line that differs.

@@ -32,7 +32,9 @@ Commands
    * - ``okanotch paper``
      - prints the capacitances that the paper's 0.18 um example implies beside SG13G2's
    * - ``okanotch study ?-l1 L? ?CANDIDATE ...?``
-     - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc/front_end_study.rst)
+     - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc Front-end study)
+   * - ``okanotch size uwb_lna ?-check?``
+     - chooses the front end over the study's attempts, derives its notch window and MIM-share bounds, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
 
 The options of ``characterise`` are these.
 

@@ -10,6 +10,7 @@ namespace eval okanotch {
         compare "BENCH ... prints the predicted notches beside the S21 minima that ngspice finds"
         paper "prints the capacitances that the paper's 0.18 um example implies beside SG13G2's"
         study "?-l1 L? ?CANDIDATE ...? sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff"
+        size "uwb_lna ?-check? chooses the front end over the study's attempts and writes design/uwb_lna.sizes.spice"
     }
 }
 
@@ -263,50 +264,7 @@ proc okanotch::command_study {args} {
         foreach line $spirals {
             puts "  $line"
         }
-        puts [format "%-26s %10s %10s %10s" figure tt ss ff]
-        foreach {label kind figure format} {
-            "S11 low band worst/dB" sp s11_low_max_db %10.2f
-            "S11 high band worst/dB" sp s11_high_max_db %10.2f
-            "S21 low band least/dB" sp s21_low_min_db %10.2f
-            "S21 high band least/dB" sp s21_high_min_db %10.2f
-            "NF 3.1 GHz/dB" noise nf_3g1_db %10.2f
-            "NF 4.75 GHz/dB" noise nf_4g75_db %10.2f
-            "NF 6.1 GHz/dB" noise nf_6g1_db %10.2f
-            "NF 10.6 GHz/dB" noise nf_10g6_db %10.2f
-            "rejection_5g6/dB" sp rejection_5g6_db %10.2f
-            "rejection_2g4/dB" sp rejection_2g4_db %10.2f
-            "supply current/mA" sp idd_ma %10.2f
-            "K least, to 20 GHz" sp k_min %10.3f
-        } {
-            set line [format "%-26s" $label]
-            foreach corner {tt ss ff} {
-                append line [format " $format" [dict get $result corners $corner $kind $figure]]
-            }
-            puts $line
-        }
-        set line [format "%-26s" "rd of M1/ohm"]
-        foreach corner {tt ss ff} {
-            append line [format " %10.2f" [dict get $result corners $corner rd]]
-        }
-        puts $line
-        set line [format "%-26s" "NF cross-check worst/dB"]
-        foreach corner {tt ss ff} {
-            set check [dict get $result corners $corner crosscheck]
-            append line [format " %10.3f" [dict get $check worst difference]]
-            if {[dict get $check verdict] ne "pass"} {
-                lappend failures "$name at $corner: the NF cross-check differs by [format %.3f [dict get $check worst difference]] dB"
-            }
-        }
-        puts $line
-        foreach corner {tt ss ff} {
-            set figures [dict merge [dict get $result corners $corner sp] [dict get $result corners $corner noise]]
-            set judged [study::misses $figures $rows {sp noise}]
-            set missed [dict get $judged missed]
-            puts "misses at $corner: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
-            if {$corner eq "ff"} {
-                puts "not simulated here: [join [dict get $judged unrun] {, }]"
-            }
-        }
+        set failures [concat $failures [Figures $name $result $rows]]
 
         if {"cancelled" in [dict get [study::candidate $name] traps]} {
             set cancelled [study::cancellation $sizes]
@@ -331,4 +289,198 @@ proc okanotch::command_study {args} {
     if {[llength $failures]} {
         error [join $failures \n]
     }
+}
+
+proc okanotch::command_size {args} {
+    set check 0
+    set blocks {}
+    foreach word $args {
+        if {$word eq "-check"} {
+            set check 1
+        } else {
+            lappend blocks $word
+        }
+    }
+    if {$blocks ne {uwb_lna}} {
+        error "size takes the block uwb_lna, the only one the sizer sizes so far"
+    }
+    set limit ""
+    foreach row [study::limits] {
+        if {[dict get $row name] eq "rejection_5g6"} {
+            set limit [dict get $row min]
+        }
+    }
+    if {$limit eq ""} {
+        error "the limits hold no row rejection_5g6"
+    }
+
+    # every attempt of every arrangement
+    set studied [choice::study]
+    puts [format "%-8s %-11s %7s %13s  %s" attempt arrangement missed shortfall/dB "least margin"]
+    foreach entry [dict get $studied scored] {
+        lassign [dict get $entry least] margin row corner
+        puts [format "%-8s %-11s %7d %13.2f  %+.2f, %s at %s" [dict get $entry attempt] [dict get $entry name] \
+            [dict get $entry missed] [dict get $entry shortfall] $margin $row $corner]
+    }
+    puts "missed counts the rows and corners missed, shortfall adds up how far; stretch rows are left out"
+    set best [dict get $studied best]
+    set name [dict get $best name]
+    set number [dict get $best attempt]
+    set result [dict get $studied results $number $name]
+    puts "chosen: $name, attempt $number ([dict get $choice::attempts $number about])"
+    puts ""
+
+    # rows that no arrangement closes, with each attempt's best worst-corner figure
+    foreach row [choice::rows] {
+        set figure [lindex [split [dict get $row figure] .] end]
+        set kind [lindex [split [dict get $row figure] .] 0]
+        set closed 0
+        set bests {}
+        dict for {attempt names} [dict get $studied results] {
+            set best ""
+            dict for {candidate studiedResult} $names {
+                set worst ""
+                foreach corner {tt ss ff} {
+                    set value [dict get $studiedResult corners $corner $kind $figure]
+                    set value [expr {[dict exists $row min] ? $value : -$value}]
+                    if {$worst eq "" || $value < $worst} {
+                        set worst $value
+                    }
+                }
+                set bound [expr {[dict exists $row min] ? [dict get $row min] : -[dict get $row max]}]
+                if {$worst >= $bound} {
+                    set closed 1
+                }
+                if {$best eq "" || $worst > [lindex $best 0]} {
+                    set best [list $worst $candidate]
+                }
+            }
+            lassign $best value candidate
+            lappend bests [format "attempt %s %.2f (%s)" $attempt [expr {[dict exists $row min] ? $value : -$value}] $candidate]
+        }
+        if {!$closed} {
+            puts "no arrangement closes [dict get $row name]: [join $bests {, }]"
+        }
+    }
+    puts ""
+
+    # M2 brought inside the MIM-share bounds, then window, centres and C2 doubled
+    set refined [choice::refine $name $number $result $limit]
+    set result [dict get $refined result]
+    set notch [dict get $refined notch]
+    puts "$name as sized, [file join build study [file tail [file dirname [dict get $result netlist]]] uwb_lna.spice]"
+    set failures [Figures $name $result [study::limits]]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    foreach round [dict get $refined rounds] {
+        lassign $round fingers target share lower upper inside
+        puts [format "M2 of %d fingers, notch tuned to %.4f GHz at tt: MIM share %.1f%%, bounds %.1f%% to %.1f%%, %s" \
+            $fingers [expr {$target/1e9}] [expr {100*$share}] [expr {100*$lower}] [expr {100*$upper}] \
+            [expr {$inside ? "share and every corner inside" : "outside"}]]
+    }
+    set found [dict get $notch window]
+    set branch [dict get $notch branch]
+    puts [format "trap at ss 85 C: %.2f ohm at its resonance of %.4f GHz, L %.3f nH" [dict get $branch loss] \
+        [expr {[dict get $branch resonance]/1e9}] [expr {[dict get $branch inductance]*1e9}]]
+    puts [format "window of the one-resonator model for %g dB: %+.2f%% to %+.2f%%, peak %.2f dB at %+.2f%%" $limit \
+        [expr {100*[dict get $found low]}] [expr {100*[dict get $found high]}] [dict get $found peak] \
+        [expr {100*[dict get $found centre]}]]
+    puts [format "%-6s %12s %9s %10s %18s" corner notch/GHz offset "MIM share" "rejection, C2 x2"]
+    foreach corner {tt ss ff} {
+        set offset [dict get $notch offsets $corner]
+        set inside [expr {$offset >= [dict get $found low] && $offset <= [dict get $found high] ? "" : " outside"}]
+        puts [format "%-6s %12.4f %+8.2f%% %9.1f%% %15.2f dB%s" $corner [expr {[dict get $notch minima $corner high]/1e9}] \
+            [expr {100*$offset}] [expr {100*[dict get $notch shares $corner]}] [dict get $notch doubled $corner] $inside]
+    }
+    lassign [dict get $notch lower] lowerShare lowerCorner
+    lassign [dict get $notch upper] upperShare upperCorner
+    puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
+        [expr {100*$lowerShare}] $lowerCorner [expr {100*$upperShare}] $upperCorner]
+    set share [dict get $notch shares tt]
+    puts [format "the design's share at tt is %.1f%%, %s the bounds" [expr {100*$share}] \
+        [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
+    set line "centred rejection of the model against Q:"
+    foreach {quality value} [dict get $notch qualities] {
+        append line [format " Q %g %.1f dB," $quality $value]
+    }
+    puts [string trimright $line ,]
+
+    # the noise null of M1
+    set line "M1's noise through M3 against M4 at Z (magnitude, phase):"
+    foreach {edge magnitude phase} [choice::null $result] {
+        append line [format " %s GHz %.2f %+.0f deg," $edge $magnitude $phase]
+    }
+    puts [string trimright $line ,]
+    puts ""
+
+    # predicted notches beside ngspice
+    set predicted [choice::predicted $name $number $result]
+    puts [format "%-6s %16s %16s %8s %16s %16s %8s" corner "2.4 predicted" "2.4 ngspice" miss "5.6 predicted" "5.6 ngspice" miss]
+    set judged {}
+    foreach corner {tt ss ff} {
+        set row [dict get $predicted $corner]
+        set low [dict get $notch minima $corner low]
+        set high [dict get $notch minima $corner high]
+        puts [format "%-6s %12.4f GHz %12.4f GHz %+7.2f%% %12.4f GHz %12.4f GHz %+7.2f%%" $corner \
+            [expr {[dict get $row low]/1e9}] [expr {$low/1e9}] [expr {100*[notch::miss [dict get $row low] $low]}] \
+            [expr {[dict get $row high]/1e9}] [expr {$high/1e9}] [expr {100*[notch::miss [dict get $row high] $high]}]]
+        lappend judged [dict create bench "uwb_lna 2.4 GHz" corner $corner predicted [dict get $row low] simulated $low] \
+            [dict create bench "uwb_lna 5.6 GHz" corner $corner predicted [dict get $row high] simulated $high]
+    }
+    set judgement [notch::judge $judged]
+    if {[llength [dict get $judgement misses]]} {
+        error "[llength [dict get $judgement misses]] predicted notches of uwb_lna miss ngspice by more than [expr {100*$notch::limit}]%"
+    }
+    puts [choice::write [choice::text $name $number [dict get $result sized sizes]] $check]
+}
+
+# the figures of a simulated candidate at tt, ss and ff, and the rows it misses
+proc okanotch::Figures {name result rows} {
+    set failures {}
+    puts [format "%-26s %10s %10s %10s" figure tt ss ff]
+    foreach {label kind figure format} {
+        "S11 low band worst/dB" sp s11_low_max_db %10.2f
+        "S11 high band worst/dB" sp s11_high_max_db %10.2f
+        "S21 low band least/dB" sp s21_low_min_db %10.2f
+        "S21 high band least/dB" sp s21_high_min_db %10.2f
+        "NF 3.1 GHz/dB" noise nf_3g1_db %10.2f
+        "NF 4.75 GHz/dB" noise nf_4g75_db %10.2f
+        "NF 6.1 GHz/dB" noise nf_6g1_db %10.2f
+        "NF 10.6 GHz/dB" noise nf_10g6_db %10.2f
+        "rejection_5g6/dB" sp rejection_5g6_db %10.2f
+        "rejection_2g4/dB" sp rejection_2g4_db %10.2f
+        "supply current/mA" sp idd_ma %10.2f
+        "K least, to 20 GHz" sp k_min %10.3f
+    } {
+        set line [format "%-26s" $label]
+        foreach corner {tt ss ff} {
+            append line [format " $format" [dict get $result corners $corner $kind $figure]]
+        }
+        puts $line
+    }
+    set line [format "%-26s" "rd of M1/ohm"]
+    foreach corner {tt ss ff} {
+        append line [format " %10.2f" [dict get $result corners $corner rd]]
+    }
+    puts $line
+    set line [format "%-26s" "NF cross-check worst/dB"]
+    foreach corner {tt ss ff} {
+        set check [dict get $result corners $corner crosscheck]
+        append line [format " %10.3f" [dict get $check worst difference]]
+        if {[dict get $check verdict] ne "pass"} {
+            lappend failures "$name at $corner: the NF cross-check differs by [format %.3f [dict get $check worst difference]] dB"
+        }
+    }
+    puts $line
+    foreach corner {tt ss ff} {
+        set figures [dict merge [dict get $result corners $corner sp] [dict get $result corners $corner noise]]
+        set judged [study::misses $figures $rows {sp noise}]
+        set missed [dict get $judged missed]
+        puts "misses at $corner: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
+        if {$corner eq "ff"} {
+            puts "not simulated here: [join [dict get $judged unrun] {, }]"
+        }
+    }
+    return $failures
 }

@@ -62,7 +62,7 @@ proc okanotch::write {path text} {
     close $channel
 }
 
-foreach part {main ngspice inductor target fastcap extract layout characterise tables benchmark notch predict study lna cancel} {
+foreach part {main ngspice inductor target fastcap extract layout characterise tables benchmark notch predict study lna cancel choice} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -35,6 +35,11 @@ namespace eval okanotch::study {
     variable sinkFingers 2
     variable followerShare 0.7
 
+    # M2's 10 um fingers and the notch of the trap at the buffer's drain at tt, which the choice
+    # may change to bring the MIM share inside its bounds and the corners inside the window
+    variable m2Fingers 40
+    variable notchTarget 5.6e9
+
     variable cache [dict create]
     variable runs 0
 
@@ -55,14 +60,18 @@ proc okanotch::study::Folder {kind} {
     file join $okanotch::root build study $kind-[pid]-[incr runs]
 }
 
-# spiral geometries from their targets, once per process
+# spiral geometry of a target, once per process
+proc okanotch::study::target {arguments} {
+    variable cache
+    if {![dict exists $cache target $arguments]} {
+        dict set cache target $arguments [dict get [okanotch::target::size {*}$arguments] geometry]
+    }
+    dict get $cache target $arguments
+}
+
 proc okanotch::study::spiral {name} {
     variable spirals
-    variable cache
-    if {![dict exists $cache spiral $name]} {
-        dict set cache spiral $name [dict get [okanotch::target::size {*}[dict get $spirals $name]] geometry]
-    }
-    dict get $cache spiral $name
+    target [dict get $spirals $name]
 }
 
 # rppd of a resistance at tt, w in um, from two lengths of the kit's model
@@ -151,7 +160,8 @@ proc okanotch::study::first_cut {} {
         dict set sizes spiral $name [spiral $name]
     }
     dict set sizes device M1 [dict get $okanotch::predict::devices M1]
-    dict set sizes device M2 [dict get $okanotch::predict::devices M2]
+    variable m2Fingers
+    dict set sizes device M2 [dict create l 0.13 w [expr {10*$m2Fingers}] ng $m2Fingers]
     dict set sizes device M5 [mirrored [dict get $currents M5]]
     dict set sizes device reference {l 0.13 w 10 ng 1}
     dict set sizes device sink [dict create l 0.13 w [expr {2*$okanotch::study::sinkFingers}] ng $okanotch::study::sinkFingers]
@@ -180,7 +190,7 @@ proc okanotch::study::first_cut {} {
     set input [expr {$input + [dict get $values Cgs] + [dict get $values Cgd]}]
     set inductance [expr {pow([dict get $passives source], 2)*$input}]
     dict set sizes input_capacitance $input
-    dict set sizes spiral L3 [dict get [okanotch::target::size -l [format %.3gn [expr {$inductance*1e9}]] -f 6.1g -srf 14g] geometry]
+    dict set sizes spiral L3 [target [list -l [format %.3gn [expr {$inductance*1e9}]] -f 6.1g -srf 14g]]
 
     set resistors [dict create \
         Rref [list [expr {(1.2 - $gate)/$density}] 1] \
@@ -197,9 +207,11 @@ proc okanotch::study::first_cut {} {
 }
 
 # uwb_lna of one arrangement
-proc okanotch::study::netlist {name sizes} {
+proc okanotch::study::netlist {name sizes {traps ""}} {
     set spec [candidate $name]
-    set traps [dict get $spec traps]
+    if {$traps eq ""} {
+        set traps [dict get $spec traps]
+    }
     dict with sizes {}
     set lines [list "* $name: [dict get $spec about], written by okanotch study (sizer/study.tcl)" \
         ".subckt uwb_lna RFIN RFOUT VDD VSS"]
@@ -256,7 +268,7 @@ proc okanotch::study::netlist {name sizes} {
                     [Mos M2 trap gate2_bias VSS [dict get $device M2]]
             }
             output {
-                set suffix [expr {[llength $traps] > 1 ? "_output" : ""}]
+                set suffix [expr {"gate" in $traps ? "_output" : ""}]
                 lappend lines \
                     [Inductor L2$suffix D5 trap$suffix [dict get $spiral L2]] \
                     [Mim C2$suffix trap$suffix VSS [dict get $mim C2$suffix]] \
@@ -284,6 +296,19 @@ proc okanotch::study::netlist {name sizes} {
 proc okanotch::study::Deck {title corner netlist control} {
     join [list [okanotch::predict::Header $title $corner {}] $netlist \
         "Xdut RFIN RFOUT VDD 0 uwb_lna" "Vsupply VDD 0 1.2" "Rin RFIN 0 50" "Rout RFOUT 0 50" \
+        ".control" {*}$control ".endc" ".end"] \n
+}
+
+# a deck that reaches inner nodes of the candidate through extra ports named probe_NODE
+proc okanotch::study::ProbeDeck {title corner netlist nodes top control} {
+    set ports [join [concat {RFIN RFOUT VDD VSS} $nodes]]
+    set count [regsub -line {^\.subckt uwb_lna RFIN RFOUT VDD VSS$} $netlist ".subckt uwb_lna $ports" netlist]
+    if {$count != 1} {
+        error "the candidate's netlist has no subcircuit line of uwb_lna to open"
+    }
+    set probes [join [lmap node $nodes {string cat probe_ $node}]]
+    join [list [okanotch::predict::Header $title $corner {}] $netlist \
+        "Xdut RFIN RFOUT VDD 0 $probes uwb_lna" "Vsupply VDD 0 1.2" {*}$top \
         ".control" {*}$control ".endc" ".end"] \n
 }
 
@@ -374,18 +399,20 @@ proc okanotch::study::Coupled {l1low l1high l2low l2high} {
 proc okanotch::study::GateSpiral {l1low l1high} {
     variable gateTargets
     variable cache
-    if {[dict exists $cache gate]} {
-        return [dict get $cache gate]
+    variable spirals
+    set key [dict get $spirals L1]
+    if {[dict exists $cache gate $key]} {
+        return [dict get $cache gate $key]
     }
     set tried {}
     foreach target $gateTargets {
-        set geometry [dict get [okanotch::target::size -l $target -f 5.6g] geometry]
+        set geometry [target [list -l $target -f 5.6g]]
         set response [okanotch::predict::Spiral $geometry tt]
         set l2low [okanotch::predict::Inductance $response 2.4e9]
         set l2high [okanotch::predict::Inductance $response 5.6e9]
         if {![catch {Coupled $l1low $l1high $l2low $l2high} found]} {
-            dict set cache gate [list $geometry {*}$found]
-            return [dict get $cache gate]
+            dict set cache gate $key [list $geometry {*}$found]
+            return [dict get $cache gate $key]
         }
         lappend tried $target
     }
@@ -397,24 +424,26 @@ proc okanotch::study::size {name} {
     variable cache
     variable passives
     variable followerShare
+    variable notchTarget
     set spec [candidate $name]
     set traps [dict get $spec traps]
-    if {![dict exists $cache first]} {
-        dict set cache first [first_cut]
+    set key [list [dict get $okanotch::study::spirals L1] [dict get $passives RL] $okanotch::study::m2Fingers]
+    if {![dict exists $cache first $key]} {
+        dict set cache first $key [first_cut]
     }
-    set sizes [dict get $cache first]
+    set sizes [dict get $cache first $key]
     set placeholder [okanotch::predict::square 100e-15]
     foreach key {C1 C2 C2_output} {
         dict set sizes mim $key $placeholder
     }
     set nodes {G X Y gate2_bias D5 Z gate3 gate4 gate5}
-    if {"gate" in $traps || "cancelled" in $traps || ("output" in $traps && [llength $traps] == 1)} {
+    if {"gate" in $traps || "cancelled" in $traps || ("output" in $traps && "gate" ni $traps)} {
         lappend nodes trap
     }
     if {"cancelled" in $traps} {
         lappend nodes source2
     }
-    if {"output" in $traps && [llength $traps] > 1} {
+    if {"output" in $traps && "gate" in $traps} {
         lappend nodes trap_output
     }
 
@@ -477,10 +506,11 @@ proc okanotch::study::size {name} {
     dict set report ceq1 $ceq1
 
     if {"output" in $traps} {
-        set node [expr {[llength $traps] > 1 ? $trap_output : $trap}]
+        set node [expr {"gate" in $traps ? $trap_output : $trap}]
         set cm2 [Sum [okanotch::tables::device $table 0.13 [dict get $m2 w] [dict get $m2 ng] $gate2_bias $node] {Cgd Cdb}]
-        set ceq [expr {1.0/($high*$high*[okanotch::predict::Inductance $l2 5.6e9])}]
-        set key [expr {[llength $traps] > 1 ? "C2_output" : "C2"}]
+        set tuned [expr {2*acos(-1)*$notchTarget}]
+        set ceq [expr {1.0/($tuned*$tuned*[okanotch::predict::Inductance $l2 $notchTarget])}]
+        set key [expr {"gate" in $traps ? "C2_output" : "C2"}]
         dict set sizes mim $key [okanotch::predict::square [expr {$ceq - $cm2}]]
         dict set report cm2_output $cm2
         dict set report share_output [expr {1 - $cm2/$ceq}]
