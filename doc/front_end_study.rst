@@ -58,7 +58,7 @@ NF is referred to a 290 K source at every corner. The source resistor carries dt
 
 The NF cross-check forms NF again from the same output noise with the transfer taken from the sp bench, |S21|/2, and compares the two at the four band edges. Its limit is 0.2 dB. ``okanotch study`` fails when a candidate's cross-check fails at any corner, and CI runs it in ``make test``.
 
-tests/lna.test holds both benches against networks solved by hand. A matched 6 dB pad at 85 °C gives NF = 10·log10(1 + (L − 1)·358.15/290) = 6.704 dB, and the bench read 6.704 dB. The same pad read 6.112 dB at 27 °C and 5.311 dB at −40 °C, each its hand value.
+tests/lna.test holds both benches against networks whose figures the test writes in closed form. A matched 6 dB pad at 85 °C gives NF = 10·log10(1 + (L − 1)·358.15/290) = 6.704 dB, and the bench read 6.704 dB. The same pad read 6.112 dB at 27 °C and 5.311 dB at −40 °C, each its closed-form value.
 
 Results
 -------
@@ -250,7 +250,7 @@ The 6 nH L1 resonates at 10.75 GHz in the model, inside the high band. A 4 nH L1
 Choice
 ------
 
-``okanotch size uwb_lna`` runs the four arrangements in three attempts and scores every run against the locked rows at tt, ss and ff. The stretch rows are left out of the score. A candidate that meets every row would win by its least margin. None does, so the score is the count of rows and corners missed, then the total shortfall.
+``okanotch size uwb_lna`` runs the four arrangements in three attempts and scores every run against the locked rows at tt, ss and ff. The stretch rows are left out of the score. A candidate that meets every row would win by its least margin. None does, so the score is the count of rows and corners missed, then the total shortfall in the rows' units.
 
 .. list-table:: Attempts
    :header-rows: 1
@@ -266,7 +266,7 @@ Choice
 
 One run of ``okanotch size uwb_lna`` printed the scores and everything below.
 
-.. list-table:: Rows and corners missed, and the total shortfall in dB
+.. list-table:: Rows and corners missed, and the total shortfall
    :header-rows: 1
 
    * - Arrangement

@@ -31,7 +31,6 @@ namespace eval okanotch::cancel {
     variable rounds 6
 
     variable jobs 3
-    variable runs 0
 
     variable printed {r_trap_ohm x_trap_ohm r_passive_ohm x_passive_ohm i_bias_ua i_passive_ua i_reference_ua
         f_resonance_ghz f_passive_ghz vgs_m2 vds_m2}
@@ -102,16 +101,11 @@ proc okanotch::cancel::deck {name parameters {bench ""}} {
     join [list [Header [lindex $lines 0] $name $parameters] {*}[lrange $lines 1 end]] \n
 }
 
-proc okanotch::cancel::Folder {kind} {
-    variable runs
-    file join $okanotch::root build cancel $kind-[pid]-[incr runs]
-}
-
 # figures of every case, at most jobs runs at once
 proc okanotch::cancel::run {names parameters {bench ""}} {
     variable jobs
     variable printed
-    set base [Folder cases]
+    set base [okanotch::ngspice::folder cancel cases]
     set folders [lmap name $names {file join $base $name}]
     set decks [lmap name $names {deck $name $parameters $bench}]
     okanotch::ngspice::pool $folders $decks $jobs

@@ -219,7 +219,7 @@ proc okanotch::choice::Response {netlist corner from to {sweep ""}} {
     if {$sweep ne ""} {
         lassign $sweep start stop points
     }
-    set folder [okanotch::study::Folder s21-$corner]
+    set folder [okanotch::ngspice::folder study s21-$corner]
     set control [list "sp lin $points $start $stop" "let s21db = db(s_2_1)" "set wr_singlescale" \
         "set wr_vecnames=false" "wrdata s21.txt s21db"]
     set deck [okanotch::study::ProbeDeck "S21 response" $corner $netlist {} \
@@ -239,7 +239,7 @@ proc okanotch::choice::Response {netlist corner from to {sweep ""}} {
 proc okanotch::choice::Node {netlist node corner} {
     variable grid
     dict with grid {}
-    set folder [okanotch::study::Folder node-$corner]
+    set folder [okanotch::ngspice::folder study node-$corner]
     set control [list "ac lin $points $start $stop" "let zr = real(v(probe_$node))" "let zi = imag(v(probe_$node))" \
         "set wr_singlescale" "set wr_vecnames=false" "wrdata node.txt zr zi"]
     set deck [okanotch::study::ProbeDeck "node impedance" $corner $netlist [list $node] \
@@ -260,7 +260,7 @@ proc okanotch::choice::Node {netlist node corner} {
 # loss and inductance of the trap branch alone at its resonance, driven from its node's bias
 proc okanotch::choice::Branch {sizes corner node gate} {
     set spiral [dict get $sizes spiral L2]
-    set folder [okanotch::study::Folder branch-$corner]
+    set folder [okanotch::ngspice::folder study branch-$corner]
     set lines [list "trap branch" [okanotch::predict::Header "" $corner {}] \
         "Vdrive node 0 dc $node ac 1" "Vgate gate 0 dc $gate" \
         [string map {VSS 0} [okanotch::study::Inductor L2 node trap $spiral]] \
@@ -486,7 +486,7 @@ proc okanotch::choice::null {result} {
     variable grid
     dict with grid {}
     set netlist [okanotch::read [dict get $result netlist]]
-    set folder [okanotch::study::Folder null]
+    set folder [okanotch::ngspice::folder study null]
     set edges {3.1 0 4.75 165 6.1 300 10.6 750}
     set control [list "op" "let gm3 = @n.xdut.xm3.nsg13_lv_nmos\[gm\]" "let gm4 = @n.xdut.xm4.nsg13_lv_nmos\[gm\]" \
         "let gm3v = gm3" "let gm4v = gm4" "ac lin $points $start $stop" \

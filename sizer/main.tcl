@@ -316,13 +316,13 @@ proc okanotch::command_size {args} {
 
     # every attempt of every arrangement
     set studied [choice::study]
-    puts [format "%-8s %-11s %7s %13s  %s" attempt arrangement missed shortfall/dB "least margin"]
+    puts [format "%-8s %-11s %7s %10s  %s" attempt arrangement missed shortfall "least margin"]
     foreach entry [dict get $studied scored] {
         lassign [dict get $entry least] margin row corner
-        puts [format "%-8s %-11s %7d %13.2f  %+.2f, %s at %s" [dict get $entry attempt] [dict get $entry name] \
+        puts [format "%-8s %-11s %7d %10.2f  %+.2f, %s at %s" [dict get $entry attempt] [dict get $entry name] \
             [dict get $entry missed] [dict get $entry shortfall] $margin $row $corner]
     }
-    puts "missed counts the rows and corners missed, shortfall adds up how far; stretch rows are left out"
+    puts "missed counts the rows and corners missed, shortfall adds up how far in the rows' units; stretch rows are left out"
     set best [dict get $studied best]
     set name [dict get $best name]
     set number [dict get $best attempt]

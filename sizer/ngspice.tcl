@@ -1,4 +1,5 @@
 namespace eval okanotch::ngspice {
+    variable folders 0
     variable finished [list]
     variable output
     variable errorPatterns {
@@ -12,6 +13,12 @@ namespace eval okanotch::ngspice {
         {(?i)timestep too small}
         {(?i)\mfailed\M}
     }
+}
+
+# a fresh run folder under build/AREA
+proc okanotch::ngspice::folder {area kind} {
+    variable folders
+    file join $okanotch::root build $area $kind-[pid]-[incr folders]
 }
 
 # run folder with the kit's .spiceinit and the deck

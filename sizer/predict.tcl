@@ -35,8 +35,6 @@ namespace eval okanotch::predict {
     variable grid 0.005
     variable rounds 20
     variable settled 1e-7
-
-    variable runs 0
 }
 
 proc okanotch::predict::bench {name} {
@@ -45,11 +43,6 @@ proc okanotch::predict::bench {name} {
         error "unknown bench '$name': the prediction benches are [join [dict keys $benches] {, }]"
     }
     dict get $benches $name
-}
-
-proc okanotch::predict::Folder {kind} {
-    variable runs
-    file join $okanotch::root build predict $kind-[pid]-[incr runs]
 }
 
 # corner lines of a deck
@@ -128,7 +121,7 @@ proc okanotch::predict::Bias {spec corner parameters} {
     }
     set deck [join [list [Header $title $corner $parameters] $circuit ".control" "op" {*}$lets \
         "echo $gate = \$&$gate" "echo $drain = \$&$drain" ".endc" ".end"] \n]
-    set figures [okanotch::ngspice::figures [okanotch::ngspice::run [Folder op-$corner] $deck] [list $gate $drain]]
+    set figures [okanotch::ngspice::figures [okanotch::ngspice::run [okanotch::ngspice::folder predict op-$corner] $deck] [list $gate $drain]]
     list [dict get $figures $gate] [dict get $figures $drain]
 }
 
@@ -164,7 +157,7 @@ proc okanotch::predict::mim {geometries corner} {
         lappend names c$index
     }
     lappend control ".endc" ".end"
-    set log [okanotch::ngspice::run [Folder mim-$corner] [join [concat $lines $control] \n]]
+    set log [okanotch::ngspice::run [okanotch::ngspice::folder predict mim-$corner] [join [concat $lines $control] \n]]
     set figures [okanotch::ngspice::figures $log $names]
     lmap name $names {dict get $figures $name}
 }
@@ -321,7 +314,7 @@ proc okanotch::predict::simulate {spec parameters corner} {
     }
     set lines [split [okanotch::read $path] \n]
     set deck [join [list [Header [lindex $lines 0] $corner $parameters] {*}[lrange $lines 1 end]] \n]
-    set folder [Folder sp-$corner]
+    set folder [okanotch::ngspice::folder predict sp-$corner]
     set log [okanotch::ngspice::run $folder $deck]
     set figures [okanotch::ngspice::figures $log [list [dict get $spec gate] [dict get $spec drain]]]
     lassign [dict get $spec window] from to

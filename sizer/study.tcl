@@ -41,7 +41,6 @@ namespace eval okanotch::study {
     variable notchTarget 5.6e9
 
     variable cache [dict create]
-    variable runs 0
 
     # a study with another L1 writes its candidates beside the others, under this suffix
     variable variant ""
@@ -53,11 +52,6 @@ proc okanotch::study::candidate {name} {
         error "unknown candidate '$name': the candidates are [join [dict keys $candidates] {, }]"
     }
     dict get $candidates $name
-}
-
-proc okanotch::study::Folder {kind} {
-    variable runs
-    file join $okanotch::root build study $kind-[pid]-[incr runs]
 }
 
 # spiral geometry of a target, once per process
@@ -83,7 +77,7 @@ proc okanotch::study::rppd {resistance width} {
             lappend lines "V$index a$index 0 1" "XR$index a$index 0 0 rppd w=${width}u l=${length}u"
         }
         lappend lines ".control" "op" "let r1 = -1/i(V1)" "let r2 = -1/i(V2)" "echo r1 = \$&r1" "echo r2 = \$&r2" ".endc" ".end"
-        set figures [okanotch::ngspice::figures [okanotch::ngspice::run [Folder rppd] [join $lines \n]] {r1 r2}]
+        set figures [okanotch::ngspice::figures [okanotch::ngspice::run [okanotch::ngspice::folder study rppd] [join $lines \n]] {r1 r2}]
         set slope [expr {([dict get $figures r2] - [dict get $figures r1])/10.0}]
         dict set cache rppd $width [list $slope [expr {[dict get $figures r1] - 10*$slope}]]
     }
@@ -319,7 +313,7 @@ proc okanotch::study::Operating {netlist corner nodes} {
         lappend control "let $node = v(xdut.$node)" "echo $node = \$&$node"
     }
     lappend control "let idd = -i(Vsupply)" "echo idd = \$&idd"
-    set log [okanotch::ngspice::run [Folder op-$corner] [Deck "operating point" $corner $netlist $control]]
+    set log [okanotch::ngspice::run [okanotch::ngspice::folder study op-$corner] [Deck "operating point" $corner $netlist $control]]
     okanotch::ngspice::figures $log [concat $nodes idd]
 }
 
@@ -588,7 +582,7 @@ proc okanotch::study::misses {figures rows benches} {
 # M1's channel resistance at a corner
 proc okanotch::study::Channel {netlist corner} {
     set control [list "op" "let rd = 1/@n.xdut.xm1.nsg13_lv_nmos\[gds\]" "echo rd = \$&rd"]
-    set log [okanotch::ngspice::run [Folder rd-$corner] [Deck "channel resistance" $corner $netlist $control]]
+    set log [okanotch::ngspice::run [okanotch::ngspice::folder study rd-$corner] [Deck "channel resistance" $corner $netlist $control]]
     dict get [okanotch::ngspice::figures $log rd] rd
 }
 

@@ -19,7 +19,7 @@ set frequencies [lmap i [lsearch -all [lrepeat 751 x] x] {expr {3.1e9 + $i*1e7}}
 set model [dict create frequencies $frequencies nodes [lrepeat 751 {25.0 0.0}] gains [lrepeat 751 0.0] \
     loss 5.0 inductance 2.84e-9]
 
-# rejection by hand: the band minima of |Zt/(Zt + R)| lie at the band edges next to the notch,
+# closed-form rejection: the band minima of |Zt/(Zt + R)| lie at the band edges next to the notch,
 # 4.75 and 6.1 GHz, with X = 2 pi f L (1 - (f0/f)^2)
 proc hand {offset} {
     set f0 [expr {5.6e9*(1 + $offset)}]

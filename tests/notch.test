@@ -37,7 +37,7 @@ proc benches {rows} {
     lmap row $rows {dict get $row bench}
 }
 
-# series LC trap, solved by hand
+# series LC trap with a closed-form resonance
 #   L C = 2.8 nH x 0.288 pF = 8.064e-22 s2, sqrt(L C) = 28.397 ps
 #   f0 = 1/(2 pi sqrt(L C)) = 5.60460 GHz
 #   |S21| at f0 = 2R/(2R + Z0) = 2/52, 20 log10(2/52) = -28.299 dB
