@@ -87,6 +87,14 @@ test choice-upper-slow {the greatest share that keeps ss with wcs inside, the ti
     list [near $share [expr {(($rest/0.973)**2 - 1)/0.1}] 1e-9] $corner
 } -result {1 ss}
 
+test choice-upper-edge {just above the upper bound ff with bcs leaves the window, just under it stays} -body {
+    lassign [okanotch::choice::upper {tt -0.008 ss -0.015 ff 0.001} 0.105 {ff -0.1 ss 0.1} -0.027 0.009] share
+    set rest [expr {1.001*sqrt(1 - 0.1*0.105)}]
+    set past [expr {$rest/sqrt(1 - 0.1*($share + 1e-4)) - 1}]
+    set short [expr {$rest/sqrt(1 - 0.1*($share - 1e-4)) - 1}]
+    list [expr {$past > 0.009}] [expr {$short <= 0.009}]
+} -result {1 1}
+
 test choice-upper-missing {an upper bound without the ff offset fails} -body {
     okanotch::choice::upper {tt 0.0 ss -0.01} 0.1 {ff -0.1 ss 0.1} -0.027 0.009
 } -returnCodes error -result {the upper bound needs the offset and the MIM spread at ff}
