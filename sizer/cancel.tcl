@@ -126,7 +126,7 @@ proc okanotch::cancel::cancelled {figures} {
             error "the figures hold no $name"
         }
         set value [dict get $figures $name]
-        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value]} {
+        if {![okanotch::finite $value]} {
             error "$name is '$value', which is not a number"
         }
     }

@@ -52,7 +52,7 @@ proc okanotch::choice::score {corners rows} {
                 error "no figure $figure for the row [dict get $row name] at $corner"
             }
             set value [dict get $figures $figure]
-            if {![string is double -strict $value] || [regexp -nocase {[nix]} $value]} {
+            if {![okanotch::finite $value]} {
                 error "the figure $figure at $corner is '$value', which is not a number"
             }
             if {[dict exists $row min]} {
@@ -206,7 +206,7 @@ proc okanotch::choice::Offsets {offsets} {
         error "no notch offsets"
     }
     dict for {corner offset} $offsets {
-        if {![string is double -strict $offset] || [regexp -nocase {[nix]} $offset]} {
+        if {![okanotch::finite $offset]} {
             error "the notch offset at $corner is '$offset', which is not a number"
         }
     }
@@ -516,7 +516,7 @@ proc okanotch::choice::null {result} {
 # M2's finger count for a MIM share at tt, from the share and M2's capacitance of the design
 proc okanotch::choice::fingers {share device fingers target} {
     foreach {name value} [list share $share device $device fingers $fingers target $target] {
-        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value] || $value <= 0} {
+        if {![okanotch::finite $value] || $value <= 0} {
             error "the $name is '$value', which is not a positive number"
         }
     }

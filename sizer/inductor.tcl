@@ -8,14 +8,6 @@ namespace eval okanotch::inductor {
     variable thickness 3.0
 }
 
-proc okanotch::inductor::Number {value} {
-    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $pattern $value]} {
-        return 0
-    }
-    return [expr {abs(double($value)) < 1e300}]
-}
-
 proc okanotch::inductor::check {geometry} {
     variable keys
     if {[catch {dict size $geometry} size]} {
@@ -34,7 +26,7 @@ proc okanotch::inductor::check {geometry} {
             error "inductor geometry has no $key (the keys are w s d nr_r, in um)"
         }
         set value [dict get $geometry $key]
-        if {![Number $value]} {
+        if {![okanotch::finite $value]} {
             error "inductor geometry: $key is not a number: \"$value\""
         }
     }
@@ -54,7 +46,7 @@ proc okanotch::inductor::check {geometry} {
 proc okanotch::inductor::Options {arguments defaults} {
     set options [okanotch::options $arguments $defaults]
     dict for {name value} $options {
-        if {![Number $value]} {
+        if {![okanotch::finite $value]} {
             error "option $name is not a number: \"$value\""
         }
     }
@@ -137,7 +129,7 @@ proc okanotch::inductor::Values {file names} {
     close $channel
     set values [dict create]
     foreach line [split [string trim $text] \n] {
-        if {![regexp {^v\((\w+)\) = (\S+)$} [string trim $line] -> name value] || ![Number $value]} {
+        if {![regexp {^v\((\w+)\) = (\S+)$} [string trim $line] -> name value] || ![okanotch::finite $value]} {
             error "unparsed line in $file: \"$line\""
         }
         if {$name ni $names || [dict exists $values $name]} {
@@ -167,7 +159,7 @@ proc okanotch::inductor::Table {file columns rows} {
             error "unparsed line in $file: \"$line\""
         }
         foreach value $line {
-            if {![Number $value]} {
+            if {![okanotch::finite $value]} {
                 error "unparsed line in $file: \"$line\""
             }
         }
@@ -229,7 +221,7 @@ proc okanotch::inductor::Response {response} {
             error "an impedance point must be {frequency re im}, got \"$point\""
         }
         foreach value $point {
-            if {![Number $value]} {
+            if {![okanotch::finite $value]} {
                 error "an impedance point must be {frequency re im}, got \"$point\""
             }
         }
@@ -242,7 +234,7 @@ proc okanotch::inductor::Response {response} {
 
 proc okanotch::inductor::at {response frequency} {
     Response $response
-    if {![Number $frequency]} {
+    if {![okanotch::finite $frequency]} {
         error "frequency is not a number: \"$frequency\""
     }
     set first [lindex $response 0 0]
@@ -473,7 +465,7 @@ proc okanotch::inductor::passivity {response} {
             error "an S-parameter point must be {frequency s11 s21 s12 s22} with real and imaginary parts, got \"$point\""
         }
         foreach value $point {
-            if {![Number $value]} {
+            if {![okanotch::finite $value]} {
                 error "an S-parameter point must be {frequency s11 s21 s12 s22} with real and imaginary parts, got \"$point\""
             }
         }

@@ -26,14 +26,6 @@ namespace eval okanotch::lna {
     variable impedance 50.0
 }
 
-# finite decimal number
-proc okanotch::lna::Number {text} {
-    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    expr {abs([scan $text %g]) < Inf}
-}
-
 # kind of a bench from its file name
 proc okanotch::lna::Kind {bench} {
     variable figures
@@ -75,7 +67,7 @@ proc okanotch::lna::Figure {figures bench name} {
         error "the $bench figures have no $name"
     }
     set value [dict get $figures $name]
-    if {![Number $value]} {
+    if {![okanotch::finite $value]} {
         error "the $bench figure $name is '$value', which is not a finite number"
     }
     scan $value %g

@@ -2,14 +2,6 @@ namespace eval okanotch::notch {
     variable limit 0.10
 }
 
-# finite decimal number
-proc okanotch::notch::Number {text} {
-    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    expr {abs([scan $text %g]) < Inf}
-}
-
 # pairs of finite numbers with rising frequency
 proc okanotch::notch::Points {rows places} {
     set points [list]
@@ -19,7 +11,7 @@ proc okanotch::notch::Points {rows places} {
         }
         set point [list]
         foreach field $fields {
-            if {![Number $field]} {
+            if {![okanotch::finite $field]} {
                 error "$place: \"$field\" is not a finite number"
             }
             lappend point [scan $field %g]
@@ -90,7 +82,7 @@ proc okanotch::notch::minimum {response args} {
         set value [dict get $options $name]
         if {$value eq ""} {
             lappend bounds $open
-        } elseif {[Number $value]} {
+        } elseif {[okanotch::finite $value]} {
             lappend bounds [scan $value %g]
         } else {
             error "option $name is not a number of Hz: \"$value\""
@@ -148,7 +140,7 @@ proc okanotch::notch::minimum {response args} {
 # signed relative miss of a prediction
 proc okanotch::notch::miss {predicted simulated} {
     foreach name {predicted simulated} {
-        if {![Number [set $name]]} {
+        if {![okanotch::finite [set $name]]} {
             error "the $name frequency is not a number: \"[set $name]\""
         }
     }
@@ -185,7 +177,7 @@ proc okanotch::notch::judge {rows} {
         }
         foreach key {predicted simulated} {
             set value [dict get $row $key]
-            if {![Number $value]} {
+            if {![okanotch::finite $value]} {
                 error "$name: the $key frequency is not a number: \"$value\""
             }
             if {[scan $value %g] <= 0} {

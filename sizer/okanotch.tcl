@@ -33,6 +33,14 @@ proc okanotch::number {text} {
     return $value
 }
 
+# finite decimal number, refusing the nan, inf and hex that string is double takes
+proc okanotch::finite {text} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    expr {abs(double($text)) < 1e300}
+}
+
 # name value pairs over their defaults, unknown names refused
 proc okanotch::options {arguments defaults} {
     if {[llength $arguments] % 2} {

@@ -358,7 +358,7 @@ namespace eval okanotch::predict {
 proc okanotch::predict::implied {capacitor inductor frequency} {
     foreach name {capacitor inductor frequency} {
         set value [set $name]
-        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value] || $value <= 0} {
+        if {![okanotch::finite $value] || $value <= 0} {
             error "the $name is '$value', which is not a positive number"
         }
     }

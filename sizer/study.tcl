@@ -569,7 +569,7 @@ proc okanotch::study::misses {figures rows benches} {
             error "no figure $figure for the row [dict get $row name]"
         }
         set value [dict get $figures $figure]
-        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value]} {
+        if {![okanotch::finite $value]} {
             error "the figure $figure of the row [dict get $row name] is '$value', which is not a number"
         }
         if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {

@@ -37,7 +37,7 @@ proc okanotch::tables::read {path} {
             if {$cell eq "na" && $column ni {VGS VDS L W NG}} {
                 continue
             }
-            if {![string is double -strict $cell] || [regexp -nocase {[nix]} $cell]} {
+            if {![okanotch::finite $cell]} {
                 error "$path line $number: $column is '$cell', which is not a number[expr {$column in {VGS VDS L W NG} ? "" : " nor na"}]"
             }
         }
@@ -122,7 +122,7 @@ proc okanotch::tables::bilinear {table key vgs vds} {
 # its parity and finger width.
 proc okanotch::tables::device {table length width fingers vgs vds} {
     foreach {name value} [list L $length W $width NG $fingers VGS $vgs VDS $vds] {
-        if {![string is double -strict $value] || [regexp -nocase {[nix]} $value]} {
+        if {![okanotch::finite $value]} {
             error "$name is '$value', which is not a number"
         }
     }

@@ -70,7 +70,7 @@ proc okanotch::target::Lengths {name values least} {
     }
     set lengths [list]
     foreach value $values {
-        if {![okanotch::inductor::Number $value]} {
+        if {![okanotch::finite $value]} {
             error "option $name: \"$value\" is not a number of um"
         }
         if {$value < $least - 1e-9} {
@@ -90,7 +90,7 @@ proc okanotch::target::Turns {values} {
     }
     set turns [list]
     foreach value $values {
-        if {![okanotch::inductor::Number $value] || $value < 1 || $value != floor($value)} {
+        if {![okanotch::finite $value] || $value < 1 || $value != floor($value)} {
             error "option -turns: \"$value\" is not a whole number of at least 1"
         }
         lappend turns [expr {int($value)}]
@@ -215,7 +215,7 @@ proc okanotch::target::Outers {file count} {
     set outers [dict create]
     foreach line [split [string trim [okanotch::read $file]] \n] {
         if {![regexp {^v\(outer(\d+)\) = (\S+)$} [string trim $line] -> index value]
-                || ![okanotch::inductor::Number $value] || $index >= $count || [dict exists $outers $index]} {
+                || ![okanotch::finite $value] || $index >= $count || [dict exists $outers $index]} {
             error "unparsed line in $file: \"$line\""
         }
         dict set outers $index [expr {double([format %.6f [expr {$value * 1e6}]])}]
@@ -474,7 +474,7 @@ proc okanotch::target::Target {l f outer} {
     }
     set target [Number -l $l]
     set frequency [Number -f $f]
-    if {![okanotch::inductor::Number $outer]} {
+    if {![okanotch::finite $outer]} {
         error "option -outer is not a number of um: \"$outer\""
     }
     if {$target <= 0} {
@@ -536,7 +536,7 @@ proc okanotch::target::pick {candidates args} {
     set tolerance [Number -tolerance [dict get $options -tolerance]]
     set bound [Number -srf [dict get $options -srf]]
     set outer [dict get $options -outer]
-    if {![okanotch::inductor::Number $outer]} {
+    if {![okanotch::finite $outer]} {
         error "option -outer is not a number of um: \"$outer\""
     }
     if {$target <= 0} {
@@ -595,7 +595,7 @@ proc okanotch::target::Candidate {candidate} {
         if {![dict exists $candidate $key]} {
             error "a candidate has no $key: \"$candidate\""
         }
-        if {![okanotch::inductor::Number [dict get $candidate $key]]} {
+        if {![okanotch::finite [dict get $candidate $key]]} {
             error "a candidate's $key is not a number: \"$candidate\""
         }
     }
