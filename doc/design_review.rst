@@ -26,12 +26,12 @@ The table holds every finding of the design review of the plan (the document "De
      - A symmetric ±2.5% notch window includes cases with 6.3 dB of rejection. Cdb of M2 moves against Cgd, so the MOS part does not offset the MIM at the cap corners, and the trap loss was optimistic. A trim is the same at every corner and cannot narrow the spread.
      - breaks rejection_5g6
      - The sizer derives an asymmetric window from the trap loss at ss 85 °C, applies the passive corners with the MOS tables of the same corner, and prints the rejection at each. The inductor model carries the metal's temperature coefficient. No trim is part of the design.
-     - ``okanotch size uwb_lna``: the window of −2.71% to +0.89% from the trap loss at ss 85 °C, with the notch inside it at every corner, and tests/choice.test (choice-window-hand). The temperature coefficient is in the inductor model (doc Inductor model). Step 5 holds the drawn trap to it.
+     - ``okanotch size uwb_lna``: for the loss-cancelled trap, the window of −3.50% to +1.70% from the trap's net loss at ss 85 °C, with the notch inside it at every corner (doc Gain), and tests/choice.test (choice-window-hand). The temperature coefficient is in the inductor model (doc Inductor model). Step 5 holds the drawn trap to it.
    * - R4
      - With the MIM at 5% of Ceq2, doubling C2 moves the notch by only 2 to 3% and rejection_5g6 still passes, so the planted fault escapes.
      - breaks the faults check
      - The MIM share of Ceq2 is a sizer output bounded on both sides, printed with the rejection under a doubled C2 at every corner. The design is never weakened to catch the fault.
-     - ``okanotch size uwb_lna``: the bounds of 2.4% to 29.5% with the design's share at 10.5%, and C2 doubled leaving 4.67, 3.05 and 6.48 dB at tt, ss and ff; tests/choice.test (choice-lower-*, choice-upper-*). The fault entry itself is step 8 (pending row okanotch:faults).
+     - ``okanotch size uwb_lna``: for the loss-cancelled trap, the bounds of 5.3% to 75.1% with the design's share at 23.4%, and C2 doubled leaving −2.82, −4.11 and −1.71 dB at tt, ss and ff (doc Gain); tests/choice.test (choice-lower-*, choice-upper-*). The fault entry itself is step 8 (pending row okanotch:faults).
    * - R5
      - The kit's LVS deck counts turns as separate TopMetal2 pieces and measures the diameter from the core's extent, so a plain spiral with one underpass is read with the wrong turns and a zero diameter, and LVS fails on every inductor cell.
      - breaks LVS of every inductor cell
@@ -159,12 +159,52 @@ The second turn of the design review read the split of step 3 into three parts. 
      - A trap_5g6 cell fixed before the study chose the arrangement would set the MIM share of Ceq2 outside its bounds.
      - breaks rejection_5g6 or the faults check
      - The traps of the notch prediction are benches. The cell schematics follow the choice.
-     - ``okanotch size uwb_lna``: M2 of 490 um brings the MIM share to 10.5%, inside its bounds. The trap_5g6 cell follows the choice in step 5.
+     - ``okanotch size uwb_lna``: the loss-cancelled trap's MIM share is 23.4% at tt, inside its bounds of 5.3% to 75.1% (doc Gain). The trap_5g6 cell follows the choice in step 5.
    * - V5
      - A converged FastCap2 solve does not fit CI.
      - breaks the CI budget
      - ``make fastcap`` solves outside CI and commits generated tables. CI reruns one coarse spiral and one pair of lines against their rows.
      - tests/fastcap.test (fastcap-coarse-table, fastcap-sidewall-table).
+
+Review of the gain-stage change
+-------------------------------
+
+The review of the change that put the gain stages ahead of the trap cells (the document "Design review of the okanotch-sizer plan", section Review of the gain-stage change) made five findings. The first half of step 4 fixes the trap's form, bias, window and bounds, and the second half sizes the gain stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - M2's gate at a fixed quarter of VDD lets its weak-inversion current run away when hot and fast. At ff 85 °C with 1.14 V and bcs passives M2 drew 0.84 mA, the block 10.22 mA, and rejection_5g6 fell to 4.07 dB.
+     - breaks rejection_5g6 at a crossing
+     - Every current of the trap comes from a mirror. M2 is a source follower whose sink a constant-gm reference mirrors, and its gate takes its DC level from the buffer's drain. The sizer runs the four crossings on the schematic and prints both rejections and the supply current there.
+     - ``okanotch size uwb_lna`` (doc Gain, section The crossings): at ff_hot the sink draws 62 uA, the block 9.48 mA, and rejection_5g6 is 13.16 dB. tests/trap.test (trap-crossing-missing, trap-crossing-header, trap-reference-corners, trap-startup-*).
+   * - G2
+     - The one-trap bound dropped the trap's loss at the band edge and understated the edge loss. For 8 dB at Q = 15 the exact form needs 7.1 dB at 6.1 GHz.
+     - breaks the S21 budget
+     - The exact expression is a function of the tool, and the sizer prints it beside the skirt from ngspice at both band edges next to the notch.
+     - tests/trap.test (trap-skirt-hand at a = 2.52 and Q = 15, trap-skirt-eight), and ``okanotch size uwb_lna``, whose skirt at 6.1 GHz is 6.64, 6.98 and 6.20 dB from ngspice at tt, ss and ff against 7.16, 7.46 and 6.83 dB from the expression. The gain budget per band edge is the second half of step 4.
+   * - G3
+     - A cancellation that follows gm of an rppd-referenced sink is about 2.1 times larger at ff than at ss, so a cancellation sized at ss drives the branch's net resistance negative at ff.
+     - breaks stability and rejection_5g6
+     - The sink is mirrored from a constant-gm reference, the cancelled share is sized at ff −40 °C over 30 mismatch samples within a bound of 0.5, the net resistance must stay positive at every corner, crossing and sample, and the sink is counted in the supply current at ff.
+     - ``okanotch size uwb_lna`` prints the share per corner, crossing and sample summary: 0.243 at ss and 0.407 at ff, 1.67 times, against 2.31 times for an rppd-referenced sink of the same current, with the worst sample at 0.457 (doc Gain). tests/trap.test (trap-bound-*, trap-samples-*, trap-negative-*).
+   * - G4
+     - Flanking peaks at the trap's node cannot recover the skirt, because the buffer's drain is already resistive, about 33 ohm. Poles at 4.75 and 6.1 GHz would gain 1.8 dB at 6.1 GHz and cost 15 dB or more at the outer band edges.
+     - costs gain
+     - The lever is dropped, and the gain is shaped before the buffer.
+     - None needed.
+   * - G5
+     - The step order left the trap's bias, window and MIM share to the trap cells and the crossings to the last step, after S21 is signed off with the skirt, so a row met early could fail later.
+     - breaks rows met earlier
+     - Step 4 fixes the trap's form, bias, window and MIM-share bounds and runs the crossings on the schematic. The trap cells only draw it.
+     - ``okanotch size uwb_lna`` (doc Gain): the form, the window of −3.50% to +1.70%, the bounds of 5.3% to 75.1% and the crossings. The gain stages' closing figures are the second half of step 4.
 
 Front-end choice
 ----------------

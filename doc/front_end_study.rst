@@ -443,4 +443,4 @@ The ratio of M1's noise through M3 to that through M4 at Z, which is −1 where 
 
 The predictions are equations 3 and 4 with the MIM of the kit's model at the corner, the device capacitances from the corner's tables at the operating point and the inductor model's effective inductance at the corner's temperature. A miss over 10% fails the command.
 
-design/uwb_lna.sizes.spice holds every size of the chosen design as .param lines, with one C2 parameter for the trap's MIM. ``make`` writes it, and CI builds it again with ``okanotch size uwb_lna -check`` and fails on any line that differs.
+The same command then replaces the passive trap by its loss-cancelled form (doc Gain). design/uwb_lna.sizes.spice holds every size of that design as .param lines. ``make`` writes it, and CI builds it again with ``okanotch size uwb_lna -check`` and fails on any line that differs.

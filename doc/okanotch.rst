@@ -34,7 +34,7 @@ Commands
    * - ``okanotch study ?-l1 L? ?CANDIDATE ...?``
      - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc Front-end study)
    * - ``okanotch size uwb_lna ?-check?``
-     - chooses the front end over the study's attempts, derives its notch window and MIM-share bounds, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
+     - chooses the front end over the study's attempts, sizes its loss-cancelled 5.6 GHz trap (doc Gain), derives the trap's notch window and MIM-share bounds, runs the block at the corners and crossings, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
 
 The options of ``characterise`` are these.
 

@@ -50,12 +50,12 @@ proc okanotch::cancel::case {name} {
     if {[dict exists $crossings $name]} {
         return [dict get $crossings $name]
     }
-    if {[regexp {^sample([1-9][0-9]*)$} $name -> seed] && $seed <= $samples} {
-        set corner [dict get $corners tt]
+    if {[regexp {^(?:(tt|ss|ff)_)?sample([1-9][0-9]*)$} $name -> at seed] && $seed <= $samples} {
+        set corner [dict get $corners [expr {$at eq "" ? "tt" : $at}]]
         return [dict create mos [dict get $corner mos] passive [dict get $corner passive] \
             temp [dict get $corner temp] vdd $supply seed $seed]
     }
-    error "unknown case '$name': the cases are [join [dict keys $corners] {, }], [join [dict keys $crossings] {, }] and sample1 to sample$samples"
+    error "unknown case '$name': the cases are [join [dict keys $corners] {, }], [join [dict keys $crossings] {, }], and sample1 to sample$samples at tt or with a corner in front, such as ff_sample1"
 }
 
 proc okanotch::cancel::cases {} {
@@ -90,7 +90,8 @@ proc okanotch::cancel::Header {title name parameters} {
     join $lines \n
 }
 
-proc okanotch::cancel::deck {name parameters {bench ""}} {
+# cells are subcircuit lines that the bench instances, placed after the corner lines
+proc okanotch::cancel::deck {name parameters {bench ""} {cells ""}} {
     if {$bench eq ""} {
         set bench [file join $okanotch::root $okanotch::cancel::bench]
     }
@@ -98,16 +99,22 @@ proc okanotch::cancel::deck {name parameters {bench ""}} {
         error "no bench $bench"
     }
     set lines [split [okanotch::read $bench] \n]
-    join [list [Header [lindex $lines 0] $name $parameters] {*}[lrange $lines 1 end]] \n
+    set header [Header [lindex $lines 0] $name $parameters]
+    if {$cells ne ""} {
+        append header \n $cells
+    }
+    join [list $header {*}[lrange $lines 1 end]] \n
 }
 
 # figures of every case, at most jobs runs at once
-proc okanotch::cancel::run {names parameters {bench ""}} {
+proc okanotch::cancel::run {names parameters {bench ""} {cells ""} {printed ""}} {
     variable jobs
-    variable printed
+    if {$printed eq ""} {
+        set printed $okanotch::cancel::printed
+    }
     set base [okanotch::ngspice::folder cancel cases]
     set folders [lmap name $names {file join $base $name}]
-    set decks [lmap name $names {deck $name $parameters $bench}]
+    set decks [lmap name $names {deck $name $parameters $bench $cells}]
     okanotch::ngspice::pool $folders $decks $jobs
     set results [dict create]
     foreach name $names folder $folders {
@@ -233,8 +240,8 @@ proc okanotch::cancel::Parameters {spiral transistor mim source length count} {
     return $parameters
 }
 
-proc okanotch::cancel::Single {name parameters} {
-    dict get [run [list $name] $parameters] $name
+proc okanotch::cancel::Single {name parameters {bench ""} {cells ""} {printed ""}} {
+    dict get [run [list $name] $parameters $bench $cells $printed] $name
 }
 
 # rppd length that gives the reference current at tt
@@ -268,13 +275,14 @@ proc okanotch::cancel::reference {parameters} {
 
 # C2 that tunes the branch to the notch at tt, or a refusal with the numbers
 # 1/f^2 is linear in C2 for a constant L, so the secant on it settles in a few rounds.
-proc okanotch::cancel::tune {parameters} {
+proc okanotch::cancel::tune {parameters {bench ""} {cells ""} {printed ""}} {
     variable tolerance
     variable rounds
+    set through [list $bench $cells $printed]
     set target [dict get $parameters notch]
     dict set parameters c2_w 0
     dict set parameters c2_l 0
-    set open [Single tt $parameters]
+    set open [Single tt $parameters {*}$through]
     set frequency [expr {[dict get $open f_resonance_ghz]*1e9}]
     if {$frequency <= $target} {
         error [format "refused: without C2 the branch resonates at %.4f GHz at tt with %.2f uA in the sink, at or below the %.4f GHz notch, so no C2 tunes it" \
@@ -290,7 +298,7 @@ proc okanotch::cancel::tune {parameters} {
         set capacitance [lindex [okanotch::predict::mim [list $geometry] tt] 0]
         dict set parameters c2_w [format %gu [dict get $geometry w]]
         dict set parameters c2_l [format %gu [dict get $geometry l]]
-        set figures [Single tt $parameters]
+        set figures [Single tt $parameters {*}$through]
         set frequency [expr {[dict get $figures f_resonance_ghz]*1e9}]
         if {abs($frequency - $target) <= $tolerance*$target} {
             return [dict create mim $geometry capacitance $capacitance figures $figures]
@@ -308,9 +316,8 @@ proc okanotch::cancel::tune {parameters} {
 }
 
 # least, greatest and mean of the samples
-proc okanotch::cancel::summary {results} {
-    set columns {r_passive_ohm r_trap_ohm share f_resonance_ghz i_bias_ua}
-    set names [lsearch -all -inline -regexp [dict keys $results] {^sample[0-9]+$}]
+proc okanotch::cancel::summary {results {columns {r_passive_ohm r_trap_ohm share f_resonance_ghz i_bias_ua}}} {
+    set names [lsearch -all -inline -regexp [dict keys $results] {^((tt|ss|ff)_)?sample[0-9]+$}]
     if {![llength $names]} {
         error "no mismatch sample among the results"
     }
@@ -318,7 +325,7 @@ proc okanotch::cancel::summary {results} {
     foreach column $columns {
         set values [lmap name $names {
             set figures [dict get $results $name]
-            expr {$column eq "share" ? [cancelled $figures] : [dict get $figures $column]}
+            expr {$column eq "share" && ![dict exists $figures share] ? [cancelled $figures] : [dict get $figures $column]}
         }]
         set sorted [lsort -real $values]
         dict set summary $column [dict create least [lindex $sorted 0] greatest [lindex $sorted end] \

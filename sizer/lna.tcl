@@ -41,8 +41,9 @@ proc okanotch::lna::run {bench cellfile corner folder} {
     variable cell
     variable figures
     set kind [Kind $bench]
-    if {![dict exists $okanotch::predict::corners $corner]} {
-        error "unknown corner '$corner': the corners are [join [dict keys $okanotch::predict::corners] {, }]"
+    set crossings $okanotch::cancel::crossings
+    if {![dict exists $okanotch::predict::corners $corner] && ![dict exists $crossings $corner]} {
+        error "unknown corner '$corner': the corners are [join [dict keys $okanotch::predict::corners] {, }] and the crossings [join [dict keys $crossings] {, }]"
     }
     foreach {what path} [list bench $bench netlist $cellfile] {
         if {![file readable $path]} {
@@ -55,7 +56,12 @@ proc okanotch::lna::run {bench cellfile corner folder} {
 
     # corner lines and the netlist in front of the bench
     set lines [split [okanotch::read $bench] \n]
-    set deck [join [list [okanotch::predict::Header [lindex $lines 0] $corner {}] \
+    if {[dict exists $crossings $corner]} {
+        set header [okanotch::cancel::Header [lindex $lines 0] $corner {}]
+    } else {
+        set header [okanotch::predict::Header [lindex $lines 0] $corner {}]
+    }
+    set deck [join [list $header \
         ".include [file normalize $cellfile]" {*}[lrange $lines 1 end]] \n]
     set log [okanotch::ngspice::run $folder $deck]
     okanotch::ngspice::figures $log [dict get $figures $kind]

@@ -432,7 +432,165 @@ proc okanotch::command_size {args} {
     if {[llength [dict get $judgement misses]]} {
         error "[llength [dict get $judgement misses]] predicted notches of uwb_lna miss ngspice by more than [expr {100*$notch::limit}]%"
     }
-    puts [choice::write [choice::text $name $number [dict get $result sized sizes]] $check]
+    puts ""
+
+    # the loss-cancelled trap in place of the passive one
+    set folder [file join $okanotch::root build study ${name}_trap]
+    set trapped [trap::size $name [dict get $result sized] $limit $folder]
+    Trap $name $trapped $limit
+    puts [choice::write [choice::text $name $number [dict get $trapped sizes] {gate2g4 follower}] $check]
+}
+
+# the sized trap's figures at every corner, crossing and sample
+proc okanotch::Trap {name trapped limit} {
+    set sizes [dict get $trapped sizes]
+    set corners {tt ss ff}
+    set crossings [dict keys $cancel::crossings]
+    set cases [concat $corners $crossings]
+    trap::complete [dict get $trapped rows] $cases "trap branch"
+    trap::complete [dict get $trapped crossings] $crossings "sp bench"
+    puts "the 5.6 GHz trap as a source follower at the buffer's drain, [file join build study ${name}_trap uwb_lna.spice]"
+
+    # the constant-gm reference
+    set ratio [trap::ratio $sizes]
+    puts [format "constant-gm reference, wide over unit device K = %g, ln K = %.3f, start-up from a %g us supply ramp" \
+        $ratio [expr {log($ratio)}] [expr {[dict get $trap::startup ramp]*1e6}]]
+    puts [format "%-8s %10s %10s %10s %8s %10s %10s" case finger/uA unit/uA R/kohm gm*R supply/uA settle/us]
+    foreach case $cases {
+        set row [dict get $trapped reference $case]
+        puts [format "%-8s %10.3f %10.3f %10.2f %8.3f %10.2f %10.3f" $case [dict get $row finger_ua] [dict get $row unit_ua] \
+            [expr {[dict get $row resistor_ohm]/1e3}] [expr {[dict get $row unit_gm_us]*1e-6*[dict get $row resistor_ohm]}] \
+            [dict get $row supply_ua] [dict get $row settle_us]]
+    }
+
+    # the walk and the chosen sink
+    set walked [dict get $trapped walk]
+    puts "sink walk at ff and its [llength [trap::samples]] samples, with the effective Q at ss: [join [lmap step [dict get $walked steps] {
+        format "%d fingers %.3f (%s) Q %.1f" [dict get $step count] [dict get $step share] [dict get $step case] [dict get $step quality]}] {, }]"
+    set last [lindex [dict get $walked steps] end]
+    if {[dict get $last quality] < $trap::aim} {
+        puts [format "the share bound stops the walk before the effective Q at ss reaches %g: %.1f at %d fingers" \
+            $trap::aim [dict get $last quality] [dict get $last count]]
+    }
+    set m2 [dict get $sizes device M2]
+    set sink [dict get $sizes device sink]
+    puts [format "M2 %d fingers of 10 um, Cs %s x %s um, C2 %s x %s um, sink %d fingers of %g/%g um, buffer's drop %.3f V at tt" \
+        [dict get $m2 ng] [dict get $sizes mim Cs w] [dict get $sizes mim Cs l] [dict get $sizes mim C2 w] [dict get $sizes mim C2 l] \
+        [dict get $sink ng] [dict get $sizes device gm_copy w] [dict get $sink l] [dict get $trapped drop]]
+
+    # the branch at every corner and crossing, and the samples
+    puts [format "%-8s %10s %10s %8s %10s %10s %10s %10s" case r_passive r_net share Q_passive Q_eff f0/GHz sink/uA]
+    foreach case $cases {
+        set row [dict get $trapped rows $case]
+        puts [format "%-8s %10.3f %10.3f %8.3f %10.1f %10.1f %10.4f %10.2f" $case [dict get $row r_passive_ohm] \
+            [dict get $row r_trap_ohm] [dict get $row share] [dict get $row q_passive] [dict get $row q_effective] \
+            [dict get $row f_resonance_ghz] [dict get $row i_bias_ua]]
+    }
+    set summary [dict get $trapped summary]
+    foreach statistic {least greatest mean} {
+        puts [format "%-8s %10.3f %10.3f %8.3f %10s %10.1f %10s %10.2f" "ff $statistic" \
+            [dict get $summary r_passive_ohm $statistic] [dict get $summary r_trap_ohm $statistic] \
+            [dict get $summary share $statistic] "" [dict get $summary q_effective $statistic] "" [dict get $summary i_bias_ua $statistic]]
+    }
+    puts "the ff rows of least, greatest and mean are over [dict get $summary count] mismatch samples, each column on its own"
+    set judged [dict get $trapped judged]
+    puts [format "worst cancelled share %.3f at %s, bound %g; the net resistance is positive at every case above and every sample" \
+        [dict get $judged share] [dict get $judged case] [dict get $judged bound]]
+    puts [format "with the cancellation scaled until the nominal ff share meets the bound, the effective Q at ss is at most %.1f" \
+        [trap::ceiling [dict get $trapped rows ss] [dict get $trapped rows ff] [dict get $judged bound]]]
+    set spread [dict get $trapped spread]
+    set line "share from ss to ff:"
+    foreach kind {constant rppd} label [list "constant-gm sink" [format "rppd-referenced sink (rppd l = %g um, same tt current)" [dict get $spread length]]] {
+        set slow [dict get $spread $kind ss share]
+        set fast [dict get $spread $kind ff share]
+        append line [format " %s %.3f to %.3f, %.2f times," $label $slow $fast [expr {$fast/$slow}]]
+    }
+    puts [string trimright $line ,]
+    puts ""
+
+    # the block at the corners
+    set block [dict get $trapped block]
+    puts [format "the block's supply current at ff, %.2f mA, holds the sink's %.2f uA and the reference's %.2f uA of the follower and reference benches" \
+        [dict get $block corners ff sp idd_ma] [dict get $trapped rows ff i_bias_ua] [dict get $trapped reference ff supply_ua]]
+    set failures [Figures $name $block [study::limits]]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    puts ""
+
+    # the block at the crossings
+    puts [format "%-26s %10s %10s %10s %10s" figure {*}$crossings]
+    foreach {label figure format} {
+        "S11 low band worst/dB" s11_low_max_db %10.2f
+        "S11 high band worst/dB" s11_high_max_db %10.2f
+        "S21 low band least/dB" s21_low_min_db %10.2f
+        "S21 high band least/dB" s21_high_min_db %10.2f
+        "rejection_5g6/dB" rejection_5g6_db %10.2f
+        "rejection_2g4/dB" rejection_2g4_db %10.2f
+        "supply current/mA" idd_ma %10.2f
+        "K least, to 20 GHz" k_min %10.3f
+    } {
+        set line [format "%-26s" $label]
+        foreach case $crossings {
+            append line [format " $format" [dict get $trapped crossings $case $figure]]
+        }
+        puts $line
+    }
+    set line [format "%-26s" "cancelled share"]
+    foreach case $crossings {
+        append line [format " %10.3f" [dict get $trapped rows $case share]]
+    }
+    puts $line
+    foreach case $crossings {
+        set judged [study::misses [dict get $trapped crossings $case] [study::limits] {sp}]
+        set missed [dict get $judged missed]
+        puts "misses at $case: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
+    }
+    puts ""
+
+    # skirt beside the one-trap expression
+    puts [format "%-6s %8s %8s %14s %14s %14s %14s" corner node/ohm a "4.75 ngspice" "4.75 formula" "6.1 ngspice" "6.1 formula"]
+    foreach corner $corners {
+        set skirt [dict get $trapped skirts $corner]
+        puts [format "%-6s %8.2f %8.2f %11.2f dB %11.2f dB %11.2f dB %11.2f dB" $corner [dict get $skirt node] [dict get $skirt a] \
+            [dict get $skirt 4.75 simulated] [dict get $skirt 4.75 expression] [dict get $skirt 6.1 simulated] [dict get $skirt 6.1 expression]]
+    }
+    puts "the skirt is S21 without the trap branch less S21 with it; the formula takes the node's resistance at 5.6 GHz and the branch's effective Q"
+
+    # window, shares and C2 doubled
+    set window [dict get $trapped window]
+    puts [format "window of the one-resonator model at ss for %g dB: %+.2f%% to %+.2f%%, peak %.2f dB at %+.2f%%" $limit \
+        [expr {100*[dict get $window low]}] [expr {100*[dict get $window high]}] [dict get $window peak] \
+        [expr {100*[dict get $window centre]}]]
+    set centring [dict get $trapped centring]
+    set resonances [dict values [dict get $centring resonances]]
+    puts [format "C2 tunes the branch at tt to %+.2f%% from 5.6 GHz, the centre of the window for the corners' and crossings' spread of %+.2f%% to %+.2f%% about tt" \
+        [expr {100*[dict get $centring target]}] [expr {100*[tcl::mathfunc::min {*}$resonances]}] [expr {100*[tcl::mathfunc::max {*}$resonances]}]]
+    puts [format "%-6s %12s %9s %10s %12s %9s %18s" corner notch/GHz offset "MIM share" predicted miss "rejection, C2 x2"]
+    set judged {}
+    foreach corner $corners {
+        set offset [dict get $trapped offsets $corner]
+        set simulated [dict get $trapped minima $corner]
+        set predicted [dict get $trapped predicted $corner]
+        set inside [expr {$offset >= [dict get $window low] && $offset <= [dict get $window high] ? "" : " outside"}]
+        puts [format "%-6s %12.4f %+8.2f%% %9.1f%% %12.4f %+8.2f%% %15.2f dB%s" $corner [expr {$simulated/1e9}] \
+            [expr {100*$offset}] [expr {100*[dict get $trapped shares $corner]}] [expr {$predicted/1e9}] \
+            [expr {100*[notch::miss $predicted $simulated]}] [dict get $trapped doubled $corner] $inside]
+        lappend judged [dict create bench "uwb_lna 5.6 GHz follower" corner $corner predicted $predicted simulated $simulated]
+    }
+    lassign [dict get $trapped lower] lowerShare lowerCorner
+    lassign [dict get $trapped upper] upperShare upperCorner
+    puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
+        [expr {100*$lowerShare}] $lowerCorner [expr {100*$upperShare}] $upperCorner]
+    set share [dict get $trapped shares tt]
+    puts [format "the trap's MIM share at tt is %.1f%%, %s the bounds" [expr {100*$share}] \
+        [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
+    set passing [lmap corner $corners {expr {[dict get $trapped doubled $corner] >= $limit ? $corner : [continue]}}]
+    puts [expr {[llength $passing] ? "C2 doubled still meets rejection_5g6 at [join $passing {, }]" : "C2 doubled fails rejection_5g6 at every corner"}]
+    set judgement [notch::judge $judged]
+    if {[llength [dict get $judgement misses]]} {
+        error "[llength [dict get $judgement misses]] predicted notches of the follower trap miss ngspice by more than [expr {100*$notch::limit}]%"
+    }
 }
 
 # the figures of a simulated candidate at tt, ss and ff, and the rows it misses

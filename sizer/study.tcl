@@ -207,17 +207,24 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
         set traps [dict get $spec traps]
     }
     dict with sizes {}
-    set lines [list "* $name: [dict get $spec about], written by okanotch study (sizer/study.tcl)" \
-        ".subckt uwb_lna RFIN RFOUT VDD VSS"]
+    set lines [list "* $name: [dict get $spec about], written by okanotch study (sizer/study.tcl)"]
+    if {"follower" in $traps} {
+        lappend lines "* the 5.6 GHz trap in its loss-cancelled form, a source follower whose sink the constant-gm reference mirrors" \
+            [okanotch::trap::Reference $sizes]
+    }
+    lappend lines ".subckt uwb_lna RFIN RFOUT VDD VSS"
 
-    # bias reference and M2's gate divider
+    # bias reference, and M2's gate divider, which the follower trap does without
     lappend lines \
         [Resistor Rref VDD bias [dict get $resistor Rref]] \
         [Mos Mref bias bias VSS [dict get $device reference]] \
-        [Mim Cbias bias VSS [dict get $mim decouple]] \
-        [Resistor Rgate_top VDD gate2_bias [dict get $resistor Rgate_top]] \
-        [Resistor Rgate_bottom gate2_bias VSS [dict get $resistor Rgate_bottom]] \
-        [Mim Cgate2 gate2_bias VSS [dict get $mim decouple]]
+        [Mim Cbias bias VSS [dict get $mim decouple]]
+    if {"follower" ni $traps} {
+        lappend lines \
+            [Resistor Rgate_top VDD gate2_bias [dict get $resistor Rgate_top]] \
+            [Resistor Rgate_bottom gate2_bias VSS [dict get $resistor Rgate_bottom]] \
+            [Mim Cgate2 gate2_bias VSS [dict get $mim decouple]]
+    }
 
     # input network and M1, X and Y held at VSS
     lappend lines \
@@ -275,6 +282,15 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
                     [Mos M2 VDD trap source2 [dict get $device M2]] \
                     [Mim Cs source2 VSS [dict get $mim Cs]] \
                     [Mos Msink source2 bias VSS [dict get $device sink]]
+            }
+            follower {
+                lappend lines \
+                    [Inductor L2 D5 trap [dict get $spiral L2]] \
+                    [Mim C2 trap VSS [dict get $mim C2]] \
+                    [Mos M2 VDD trap source2 [dict get $device M2]] \
+                    [Mim Cs source2 VSS [dict get $mim Cs]] \
+                    [Mos Msink source2 trap_bias VSS [dict get $device sink]] \
+                    "Xreference VDD VSS trap_bias constant_gm"
             }
             gate2g4 {}
             default {
@@ -589,12 +605,16 @@ proc okanotch::study::Channel {netlist corner} {
 # one candidate sized, written and simulated at tt, ss and ff
 proc okanotch::study::run {name} {
     set sized [size $name]
-    set sizes [dict get $sized sizes]
     variable variant
-    set folder [file join $okanotch::root build study $name$variant]
+    simulate $name $sized [file join $okanotch::root build study $name$variant]
+}
+
+# a sized candidate written to its folder and simulated at tt, ss and ff, with other traps if given
+proc okanotch::study::simulate {name sized folder {traps ""}} {
+    set sizes [dict get $sized sizes]
     file mkdir $folder
     set cell [file join $folder uwb_lna.spice]
-    set netlist [netlist $name $sizes]
+    set netlist [netlist $name $sizes $traps]
     okanotch::write $cell $netlist\n
 
     set corners {}
@@ -607,8 +627,11 @@ proc okanotch::study::run {name} {
 
     # self-resonance of the trap spirals in the model
     set resonances {}
+    if {$traps eq ""} {
+        set traps [dict get [candidate $name] traps]
+    }
     foreach spiral [expr {[dict exists $sizes spiral L2g] ? {L1 L2g L2} : {L1 L2}}] {
-        if {$spiral eq "L2" && [lsearch -glob [dict get [candidate $name] traps] output] < 0} {
+        if {$spiral eq "L2" && "output" ni $traps && "follower" ni $traps} {
             continue
         }
         set response [okanotch::inductor::oneport [dict get $sizes spiral $spiral] -stop 40e9 -points 2000]

@@ -113,7 +113,7 @@ test cancel-summary-alike {samples that are all alike fail} -body {
 
 test cancel-case-unknown {an unknown crossing fails} -body {
     okanotch::cancel::case ff_cold
-} -returnCodes error -match glob -result {unknown case 'ff_cold': the cases are tt, ss, ff, ss_cold, ff_hot, ss_bcs, ff_wcs and sample1 to sample30}
+} -returnCodes error -result {unknown case 'ff_cold': the cases are tt, ss, ff, ss_cold, ff_hot, ss_bcs, ff_wcs, and sample1 to sample30 at tt or with a corner in front, such as ff_sample1}
 
 test cancel-case-sample-past {sample 31 lies past the samples} -body {
     okanotch::cancel::case sample31

@@ -1,0 +1,539 @@
+namespace eval okanotch::trap {
+    variable bench benches/trap_5g6_follower.spice
+
+    # The constant-gm reference: a PMOS mirror over the unit and wide NMOS in weak inversion,
+    # the wide device ratio times the unit, with the set resistor at the wide device's source.
+    # The start-up pulls the mirror's gate low while the unit device carries no current.
+    # The copy device is the diode that every sink finger mirrors. L and W in um.
+    variable reference {
+        gm_mirror {l 1 w 4 ng 1}
+        gm_unit {l 1 w 40 ng 4}
+        gm_wide {l 1 w 320 ng 32}
+        gm_pull {l 20 w 0.15 ng 1}
+        gm_sense {l 1 w 10 ng 1}
+        gm_kick {l 0.5 w 1 ng 1}
+        gm_copy {l 1 w 2 ng 1}
+    }
+    variable resistor {w 1 l 80}
+
+    # M2 in 10 um fingers, the MIM at its source, and the walk of the sink in copy fingers
+    variable fingers 28
+    variable source 0.5e-12
+    variable walk {first 4 step 1 last 40}
+
+    # effective Q at ss at which the walk stops short of the share bound
+    variable aim 30
+
+    # mismatch samples of the walk and of the final cases, all at ff
+    variable corner ff
+
+    # supply ramp of the start-up transient, its step and its end, in seconds
+    variable startup {ramp 1e-6 step 5e-9 stop 20e-6}
+
+    # The rppd-referenced sink of the comparison: a diode of copy fingers under an rppd whose
+    # length gives the same sink current at tt, searched by the secant on 1/I.
+    variable rppd {w 1 diode 10 lengths {20 40} grid 0.01 tolerance 0.005 rounds 8}
+
+    # band-edge samples of the choice's grid, and the notch the expression is centred on
+    variable edges {4.75 165 6.1 300}
+    variable centre 5.6e9
+
+    variable printed {r_trap_ohm x_trap_ohm r_passive_ohm x_passive_ohm i_bias_ua i_passive_ua i_reference_ua
+        f_resonance_ghz f_passive_ghz l_trap_nh vgs_m2 vds_m2 vds_sink}
+}
+
+# instance lines of the reference
+proc okanotch::trap::Pmos {name d g s device} {
+    format "X%s %s %s %s VDD sg13_lv_pmos w=%gu l=%gu ng=%d" $name $d $g $s \
+        [dict get $device w] [dict get $device l] [dict get $device ng]
+}
+
+proc okanotch::trap::Reference {sizes} {
+    set device [dict get $sizes device]
+    set mirror [dict get $device gm_mirror]
+    join [list ".subckt constant_gm VDD VSS bias" \
+        [Pmos Mmirror mirror mirror VDD $mirror] \
+        [Pmos Mmirror_out unit mirror VDD $mirror] \
+        [Pmos Mmirror_copy bias mirror VDD $mirror] \
+        [okanotch::study::Mos Munit unit unit VSS [dict get $device gm_unit]] \
+        [okanotch::study::Mos Mwide mirror unit set [dict get $device gm_wide]] \
+        [okanotch::study::Resistor Rset set VSS [dict get $sizes resistor gm_set]] \
+        [Pmos Mpull start VSS VDD [dict get $device gm_pull]] \
+        [okanotch::study::Mos Msense start unit VSS [dict get $device gm_sense]] \
+        [okanotch::study::Mos Mkick mirror start VSS [dict get $device gm_kick]] \
+        [okanotch::study::Mos Mcopy bias bias VSS [dict get $device gm_copy]] \
+        ".ends constant_gm"] \n
+}
+
+# ratio of the wide device to the unit device, from their widths
+proc okanotch::trap::ratio {sizes} {
+    set unit [dict get $sizes device gm_unit]
+    set wide [dict get $sizes device gm_wide]
+    if {[dict get $unit l] != [dict get $wide l]} {
+        error "the unit and wide devices differ in length, [dict get $unit l] and [dict get $wide l] um"
+    }
+    expr {double([dict get $wide w])/[dict get $unit w]}
+}
+
+# the weak-inversion expression: gm of the unit device times R is ln K, and its current n Vt ln K / R
+proc okanotch::trap::expected {ratio resistance slope temperature} {
+    foreach {name value} [list ratio $ratio resistance $resistance slope $slope] {
+        if {![okanotch::finite $value] || $value <= 0} {
+            error "the $name is '$value', which is not a positive number"
+        }
+    }
+    if {$ratio <= 1} {
+        error "a constant-gm reference needs a ratio above 1, got $ratio"
+    }
+    set thermal [expr {1.380649e-23*($temperature + 273.15)/1.602176634e-19}]
+    dict create gm [expr {log($ratio)/$resistance}] current [expr {$slope*$thermal*log($ratio)/$resistance}]
+}
+
+# the trap's sizes added to the design's
+proc okanotch::trap::sizes {sizes count} {
+    variable reference
+    variable resistor
+    variable fingers
+    variable source
+    dict for {name device} $reference {
+        dict set sizes device $name $device
+    }
+    dict set sizes resistor gm_set $resistor
+    dict set sizes device M2 [dict create l 0.13 w [expr {10*$fingers}] ng $fingers]
+    set copy [dict get $reference gm_copy]
+    dict set sizes device sink [dict create l [dict get $copy l] w [expr {[dict get $copy w]*$count}] ng $count]
+    dict set sizes mim Cs [okanotch::predict::square $source]
+    return $sizes
+}
+
+# .param values of the follower bench
+proc okanotch::trap::Parameters {sizes drop {useConstant 1} {rppdLength 20}} {
+    variable rppd
+    set spiral [dict get $sizes spiral L2]
+    set parameters [dict create notch [dict get [okanotch::predict::bench trap_5g6] frequency] drop [format %.4f $drop]]
+    foreach key {w s d} {
+        dict set parameters l2_$key [format %gu [dict get $spiral $key]]
+    }
+    dict set parameters l2_nr [expr {int([dict get $spiral nr_r])}]
+    if {[dict exists $sizes mim C2]} {
+        dict set parameters c2_w [format %gu [dict get $sizes mim C2 w]]
+        dict set parameters c2_l [format %gu [dict get $sizes mim C2 l]]
+    } else {
+        dict set parameters c2_w 0
+        dict set parameters c2_l 0
+    }
+    set m2 [dict get $sizes device M2]
+    dict set parameters m2_w [format %gu [dict get $m2 w]]
+    dict set parameters m2_l [format %gu [dict get $m2 l]]
+    dict set parameters m2_ng [dict get $m2 ng]
+    dict set parameters cs_w [format %gu [dict get $sizes mim Cs w]]
+    dict set parameters cs_l [format %gu [dict get $sizes mim Cs l]]
+    set copy [dict get $sizes device gm_copy]
+    dict set parameters copy_w [format %gu [dict get $copy w]]
+    dict set parameters copy_l [format %gu [dict get $copy l]]
+    dict set parameters rppd_w [format %gu [dict get $rppd w]]
+    dict set parameters rppd_l [format %gu $rppdLength]
+    dict set parameters rppd_diode_w [format %gu [expr {[dict get $copy w]*[dict get $rppd diode]}]]
+    dict set parameters rppd_diode_ng [dict get $rppd diode]
+    dict set parameters use_constant $useConstant
+    set sink [dict get $sizes device sink]
+    dict set parameters sink_w [format %gu [dict get $sink w]]
+    dict set parameters sink_ng [dict get $sink ng]
+    return $parameters
+}
+
+proc okanotch::trap::Run {names parameters sizes {bench ""} {printed ""}} {
+    if {$bench eq ""} {
+        set bench $okanotch::trap::bench
+    }
+    if {$printed eq ""} {
+        set printed $okanotch::trap::printed
+    }
+    okanotch::cancel::run $names $parameters [file join $okanotch::root $bench] [Reference $sizes] $printed
+}
+
+# share, passive and effective Q of one case's figures, at the notch
+proc okanotch::trap::row {figures} {
+    variable centre
+    set share [okanotch::cancel::cancelled $figures]
+    foreach name {l_trap_nh r_trap_ohm} {
+        if {![dict exists $figures $name] || ![okanotch::finite [dict get $figures $name]]} {
+            error "the figures hold no number $name"
+        }
+    }
+    set reactance [expr {2*acos(-1)*$centre*[dict get $figures l_trap_nh]*1e-9}]
+    set net [dict get $figures r_trap_ohm]
+    dict create r_passive_ohm [dict get $figures r_passive_ohm] r_trap_ohm $net share $share \
+        q_passive [expr {$reactance/[dict get $figures r_passive_ohm]}] \
+        q_effective [expr {$net > 0 ? $reactance/$net : "inf"}] \
+        f_resonance_ghz [dict get $figures f_resonance_ghz] i_bias_ua [dict get $figures i_bias_ua]
+}
+
+# the greatest effective Q at the slow case when the cancellation is scaled until the fast case's
+# share meets the bound, mismatch aside; the cancellation follows M2's gm, so it scales with the sink
+proc okanotch::trap::ceiling {slow fast bound} {
+    foreach name {q_effective r_trap_ohm r_passive_ohm share} {
+        foreach row [list $slow $fast] {
+            if {![dict exists $row $name] || ![okanotch::finite [dict get $row $name]]} {
+                error "a row holds no number $name"
+            }
+        }
+    }
+    if {[dict get $fast share] <= 0} {
+        error "the fast case cancels nothing, so no scale meets the bound"
+    }
+    set scale [expr {$bound/[dict get $fast share]}]
+    set reactance [expr {[dict get $slow q_effective]*[dict get $slow r_trap_ohm]}]
+    set passive [dict get $slow r_passive_ohm]
+    set net [expr {$passive - $scale*($passive - [dict get $slow r_trap_ohm])}]
+    if {$net <= 0} {
+        error "the scaled cancellation leaves [format %.3f $net] ohm at the slow case"
+    }
+    expr {$reactance/$net}
+}
+
+# cases whose net series resistance is not positive
+proc okanotch::trap::negative {results} {
+    set found {}
+    dict for {name figures} $results {
+        if {![dict exists $figures r_trap_ohm] || ![okanotch::finite [dict get $figures r_trap_ohm]]} {
+            error "$name: the figures hold no number r_trap_ohm"
+        }
+        if {[dict get $figures r_trap_ohm] <= 0} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+proc okanotch::trap::samples {} {
+    variable corner
+    set names {}
+    for {set seed 1} {$seed <= $okanotch::cancel::samples} {incr seed} {
+        lappend names ${corner}_sample$seed
+    }
+    return $names
+}
+
+# sink count of the walk: the largest within the share bound over ff and its samples, or the
+# first whose effective Q at ss reaches the aim
+proc okanotch::trap::Walk {sizes drop} {
+    variable walk
+    variable aim
+    dict with walk {}
+    set names [concat ss ff [samples]]
+    set steps {}
+    set kept [dict create]
+    for {set count $first} {$count <= $last} {incr count $step} {
+        set trial [sizes $sizes $count]
+        dict unset trial mim C2
+        set tuned [okanotch::cancel::tune [Parameters $trial $drop] [file join $okanotch::root $okanotch::trap::bench] \
+            [Reference $trial] $okanotch::trap::printed]
+        dict set trial mim C2 [dict get $tuned mim]
+        set results [Run $names [Parameters $trial $drop] $trial]
+        set judged [okanotch::cancel::judge $results]
+        set quality [dict get [row [dict get $results ss]] q_effective]
+        lappend steps [dict create count $count share [dict get $judged share] case [dict get $judged case] quality $quality]
+        dict set kept $count [dict create sizes $trial judged $judged]
+        if {![dict get $judged within] || $quality >= $aim} {
+            break
+        }
+    }
+    set chosen [okanotch::cancel::pick $steps]
+    dict create count $chosen sizes [dict get $kept $chosen sizes] judged [dict get $kept $chosen judged] steps $steps
+}
+
+# one sink finger's current, the unit device's gm and the set resistance at the operating point
+proc okanotch::trap::Operating {sizes names} {
+    set copy [dict get $sizes device gm_copy]
+    set parameters [dict create copy_w [format %gu [dict get $copy w]] copy_l [format %gu [dict get $copy l]]]
+    okanotch::cancel::run $names $parameters [file join $okanotch::root benches constant_gm_op.spice] \
+        [Reference $sizes] {finger_ua unit_ua wide_ua unit_gm_us resistor_ohm supply_ua bias_v}
+}
+
+# one sink finger's current after the supply ramp, and the time it took to settle within 1%
+proc okanotch::trap::Startup {names parameters cells} {
+    variable startup
+    dict with startup {}
+    dict set parameters ramp $ramp
+    dict set parameters step $step
+    dict set parameters stop $stop
+    okanotch::cancel::run $names $parameters [file join $okanotch::root benches constant_gm_startup.spice] \
+        $cells {final_ua settle_us ramp_us}
+}
+
+proc okanotch::trap::Bias {sizes names} {
+    set copy [dict get $sizes device gm_copy]
+    set operating [Operating $sizes $names]
+    set started [Startup $names [dict create copy_w [format %gu [dict get $copy w]] copy_l [format %gu [dict get $copy l]]] \
+        [Reference $sizes]]
+    set rows [dict create]
+    foreach name $names {
+        dict set rows $name [dict merge [dict get $operating $name] [dict get $started $name]]
+    }
+    return $rows
+}
+
+# every named case among the results, or a failure naming the first that is missing
+proc okanotch::trap::complete {results names what} {
+    foreach name $names {
+        if {![dict exists $results $name]} {
+            error "no $what figures at $name"
+        }
+    }
+}
+
+# a reference that started: its final current within 1% of the operating point's, settled in the first half of the transient
+proc okanotch::trap::started {rows} {
+    variable startup
+    set failures {}
+    dict for {name row} $rows {
+        foreach key {finger_ua final_ua settle_us} {
+            if {![dict exists $row $key] || ![okanotch::finite [dict get $row $key]]} {
+                error "$name: the reference's figures hold no number $key"
+            }
+        }
+        set finger [dict get $row finger_ua]
+        set final [dict get $row final_ua]
+        if {$finger <= 0 || abs($final - $finger) > 0.01*$finger} {
+            lappend failures [format "%s: the ramp ends at %.3f uA per finger against %.3f uA at the operating point" $name $final $finger]
+        } elseif {[dict get $row settle_us] > 0.5e6*[dict get $startup stop]} {
+            lappend failures [format "%s: the reference settles within 1%% at %.2f us, later than half the %g us transient" \
+                $name [dict get $row settle_us] [expr {1e6*[dict get $startup stop]}]]
+        }
+    }
+    return $failures
+}
+
+# rppd length whose reference gives the sink the same current at tt as the constant-gm reference
+proc okanotch::trap::Rppd {sizes drop current} {
+    variable rppd
+    dict with rppd {}
+    set points {}
+    foreach length $lengths {
+        set measured [dict get [Run tt [Parameters $sizes $drop 0 $length] $sizes] tt i_bias_ua]
+        lappend points [list $length [expr {1.0/$measured}]]
+    }
+    for {set round 0} {$round < $rounds} {incr round} {
+        lassign [lindex $points end-1] l0 y0
+        lassign [lindex $points end] l1 y1
+        if {$y1 == $y0} {
+            error "the rppd-referenced sink does not move between $l0 and $l1 um"
+        }
+        set length [expr {round(($l0 + (1.0/$current - $y0)*($l1 - $l0)/($y1 - $y0))/$grid)*$grid}]
+        if {$length <= 0} {
+            error "the rppd length for $current uA comes out at $length um"
+        }
+        set measured [dict get [Run tt [Parameters $sizes $drop 0 $length] $sizes] tt i_bias_ua]
+        if {abs($measured - $current) <= $tolerance*$current} {
+            return $length
+        }
+        lappend points [list $length [expr {1.0/$measured}]]
+    }
+    error [format "the rppd-referenced sink did not come within %g%% of %.2f uA in %d rounds" [expr {100*$tolerance}] $current $rounds]
+}
+
+# the one-trap expression of a series trap at a resistive node: a is the node's resistance over
+# the trap's, x = f/f0 - f0/f at the band edge, and the result is in dB
+proc okanotch::trap::skirt {a quality x} {
+    foreach {name value} [list a $a Q $quality x $x] {
+        if {![okanotch::finite $value]} {
+            error "the $name is '$value', which is not a number"
+        }
+    }
+    if {$a <= 0 || $quality <= 0} {
+        error "a and Q must be positive, got a = $a and Q = $quality"
+    }
+    set b [expr {($x*$quality)**2}]
+    set loss [expr {10*log10(((1 + $a)**2 + $b)/(1 + $b))}]
+    set rejection [expr {20*log10(1 + $a) + 10*log10((1 + $b)/((1 + $a)**2 + $b))}]
+    dict create loss $loss rejection $rejection
+}
+
+# S21 of the grid at one index
+proc okanotch::trap::At {response index} {
+    lindex $response $index 1
+}
+
+# Ceq of the trap from the tables at M2's current: C2, Cgd and Cgb to ground, and Cgs in series with Cs
+proc okanotch::trap::Capacitance {sizes corner current vds} {
+    set table [okanotch::predict::table $corner]
+    lassign [okanotch::predict::mim [list [dict get $sizes mim C2] [dict get $sizes mim Cs]] $corner] c2 cs
+    set m2 [dict get $sizes device M2]
+    set device [okanotch::cancel::expression $table $m2 $current $vds 5.6e9 $cs $c2]
+    set cgs [dict get $device cgs]
+    set cgd [dict get $device cgd]
+    set values [okanotch::tables::device $table [dict get $m2 l] [dict get $m2 w] [dict get $m2 ng] [dict get $device vgs] $vds]
+    set cgb [expr {[dict get $values Cgg] - $cgs - $cgd}]
+    set devices [expr {$cgd + $cgb + $cgs*$cs/($cgs + $cs)}]
+    dict create mim $c2 device $devices total [expr {$c2 + $devices}] cgs $cgs cgd $cgd cgb $cgb cs $cs
+}
+
+# the trap sized on the chosen design, judged at every corner, crossing and sample
+proc okanotch::trap::size {name sized limit folder} {
+    set sizes [dict get $sized sizes]
+    set corners {tt ss ff}
+    set crossings [dict keys $okanotch::cancel::crossings]
+
+    # the buffer's drop at tt, which the follower bench holds at every case
+    set passive [okanotch::study::netlist $name $sizes]
+    set drop [expr {1.2 - [dict get [okanotch::study::Operating $passive tt {D5}] D5]}]
+
+    # reference and its start-up
+    set base [sizes $sizes 1]
+    set reference [Bias $base [concat $corners $crossings]]
+    set failures [started $reference]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+
+    # sink walk
+    set walked [Walk $sizes $drop]
+    set sizes [dict get $walked sizes]
+
+    # window of the one-resonator model at ss, on the block without the trap
+    set bare [okanotch::study::netlist $name $sizes {gate2g4}]
+    set grid $okanotch::choice::grid
+    set frequencies [lmap i [lsearch -all [lrepeat [dict get $grid points] x] x] {
+        expr {[dict get $grid start] + $i*([dict get $grid stop] - [dict get $grid start])/([dict get $grid points] - 1)}}]
+    set slowGains [lmap point [lindex [okanotch::choice::Response $bare ss "" ""] 0] {lindex $point 1}]
+    set slowNode [okanotch::choice::Node $bare D5 ss]
+    set branch [Run [concat $corners $crossings] [Parameters $sizes $drop] $sizes]
+    set model [dict create frequencies $frequencies nodes $slowNode gains $slowGains loss [dict get $branch ss r_trap_ohm] \
+        inductance [expr {[dict get $branch ss l_trap_nh]*1e-9}]]
+    set window [okanotch::choice::window $model $limit]
+
+    # C2 tuned so that the branch's resonances over the corners and crossings sit in the window
+    # with equal margins, the tt resonance standing for the block's notch at tt
+    set resonances [dict create]
+    dict for {case figures} $branch {
+        dict set resonances $case [expr {[dict get $figures f_resonance_ghz]/[dict get $branch tt f_resonance_ghz] - 1}]
+    }
+    set target [okanotch::choice::centre $resonances [dict get $window low] [dict get $window high]]
+    set untuned $sizes
+    dict unset untuned mim C2
+    set tuning [Parameters $untuned $drop]
+    dict set tuning notch [expr {5.6e9*(1 + $target)}]
+    set tuned [okanotch::cancel::tune $tuning [file join $okanotch::root $okanotch::trap::bench] [Reference $sizes] \
+        $okanotch::trap::printed]
+    dict set sizes mim C2 [dict get $tuned mim]
+    set centring [dict create target $target resonances $resonances window $window]
+
+    # every case
+    set parameters [Parameters $sizes $drop]
+    set results [Run [concat $corners $crossings [samples]] $parameters $sizes]
+    complete $results [concat $corners $crossings [samples]] "trap branch"
+    set negative [negative $results]
+    if {[llength $negative]} {
+        error "the trap branch's net series resistance is not positive at [join $negative {, }]"
+    }
+    set rows [dict create]
+    foreach case [concat $corners $crossings] {
+        dict set rows $case [row [dict get $results $case]]
+    }
+    set sampled [dict create]
+    foreach case [samples] {
+        dict set sampled $case [dict merge [dict get $results $case] [row [dict get $results $case]]]
+    }
+    set summary [okanotch::cancel::summary $sampled {r_passive_ohm r_trap_ohm share q_effective i_bias_ua}]
+    set judged [okanotch::cancel::judge [dict filter $results script {case figures} {expr {$case in [concat ff [samples]]}}]]
+
+    # the rppd-referenced sink beside it at ss and ff
+    set length [Rppd $sizes $drop [dict get $results tt i_bias_ua]]
+    set compared [Run $corners [Parameters $sizes $drop 0 $length] $sizes]
+    set spread [dict create]
+    foreach kind {constant rppd} source [list $results $compared] {
+        foreach corner $corners {
+            dict set spread $kind $corner [row [dict get $source $corner]]
+        }
+    }
+    dict set spread length $length
+
+    # the whole block at tt, ss and ff, and on the sp bench at the crossings
+    set sizedTrap [dict replace $sized sizes $sizes]
+    set block [okanotch::study::simulate $name $sizedTrap $folder {gate2g4 follower}]
+    set cell [dict get $block netlist]
+    set crossed [dict create]
+    foreach case $crossings {
+        dict set crossed $case [okanotch::lna::run [file join $okanotch::root benches uwb_lna_sp.spice] $cell $case \
+            [file join $folder sp_$case]]
+    }
+    complete $crossed $crossings "sp bench"
+
+    # skirt: the block with the trap branch taken out, and the node it would load
+    set trapped [okanotch::read $cell]
+    variable edges
+    set skirts [dict create]
+    set offsets [dict create]
+    set minima [dict create]
+    set nodes [dict create]
+    set gains [dict create]
+    foreach corner $corners {
+        lassign [okanotch::choice::Response $bare $corner "" ""] without
+        lassign [okanotch::choice::Response $trapped $corner 4.5e9 6.8e9] with high
+        dict set offsets $corner [expr {[dict get $high frequency]/5.6e9 - 1}]
+        dict set minima $corner [dict get $high frequency]
+        set node [okanotch::choice::Node $bare D5 $corner]
+        dict set nodes $corner $node
+        dict set gains $corner [lmap point $without {lindex $point 1}]
+        set resistance [lindex $node [dict get $okanotch::choice::grid notch] 0]
+        set row [dict get $rows $corner]
+        set a [expr {$resistance/[dict get $row r_trap_ohm]}]
+        foreach {edge index} $edges {
+            set x [expr {$edge*1e9/$okanotch::trap::centre - $okanotch::trap::centre/($edge*1e9)}]
+            dict set skirts $corner $edge [dict create simulated [expr {[At $without $index] - [At $with $index]}] \
+                expression [dict get [skirt $a [dict get $row q_effective] $x] loss]]
+        }
+        dict set skirts $corner a $a
+        dict set skirts $corner node $resistance
+    }
+
+    # window again with the centred trap's loss at ss
+    set ss [dict get $results ss]
+    set model [dict create frequencies $frequencies nodes [dict get $nodes ss] gains [dict get $gains ss] \
+        loss [dict get $ss r_trap_ohm] inductance [expr {[dict get $ss l_trap_nh]*1e-9}]]
+    set window [okanotch::choice::window $model $limit]
+
+    # MIM share at every corner and its bounds
+    set capacitances [dict create]
+    set shares [dict create]
+    foreach corner $corners {
+        set figures [dict get $results $corner]
+        set capacitance [Capacitance $sizes $corner [expr {[dict get $figures i_bias_ua]*1e-6}] [dict get $figures vds_m2]]
+        dict set capacitances $corner $capacitance
+        dict set shares $corner [expr {[dict get $capacitance mim]/[dict get $capacitance total]}]
+    }
+    set spreads [dict create]
+    foreach corner {ss ff} {
+        dict set spreads $corner [expr {[dict get $capacitances $corner mim]/[dict get $capacitances tt mim] - 1}]
+    }
+    set lower [okanotch::choice::lower $offsets [dict get $window low]]
+    set upper [okanotch::choice::upper $offsets [dict get $shares tt] $spreads [dict get $window low] [dict get $window high]]
+
+    # C2 doubled on the design as sized
+    set doubled $sizes
+    set side [expr {[dict get $sizes mim C2 w]*sqrt(2)}]
+    dict set doubled mim C2 [dict create w [format %.3f $side] l [format %.3f $side]]
+    set faulted [file join $folder doubled]
+    file mkdir $faulted
+    set faultedCell [file join $faulted uwb_lna.spice]
+    okanotch::write $faultedCell [okanotch::study::netlist $name $doubled {gate2g4 follower}]\n
+    set doubledRejection [dict create]
+    foreach corner $corners {
+        set figures [okanotch::lna::run [file join $okanotch::root benches uwb_lna_sp.spice] $faultedCell $corner \
+            [file join $faulted sp_$corner]]
+        dict set doubledRejection $corner [dict get $figures rejection_5g6_db]
+    }
+
+    # predicted notch from the tables beside the block's S21 minimum
+    set predicted [dict create]
+    foreach corner $corners {
+        set response [okanotch::predict::Spiral [dict get $sizes spiral L2] $corner]
+        dict set predicted $corner [okanotch::predict::notch $response [dict get $capacitances $corner total] 5.6e9]
+    }
+
+    dict create sizes $sizes sized $sizedTrap drop $drop reference $reference walk $walked results $results rows $rows \
+        summary $summary judged $judged spread $spread block $block crossings $crossed skirts $skirts offsets $offsets \
+        minima $minima window $window capacitances $capacitances shares $shares spreads $spreads lower $lower \
+        upper $upper doubled $doubledRejection predicted $predicted centring $centring
+}
