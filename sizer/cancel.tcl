@@ -248,29 +248,41 @@ proc okanotch::cancel::Single {name parameters {bench ""} {cells ""} {printed ""
 proc okanotch::cancel::reference {parameters} {
     variable reference
     dict with reference {}
+    set found [secant [list okanotch::cancel::ReferenceCurrent $parameters] $lengths $current $grid $tolerance $rounds \
+        "the reference current"]
+    dict create w $width l [format %.3f [dict get $found length]] current [dict get $found measured]
+}
+
+proc okanotch::cancel::ReferenceCurrent {parameters length} {
+    dict set parameters reference_l [format %gu $length]
+    expr {[dict get [Single tt $parameters] i_reference_ua]*1e-6}
+}
+
+# length on the grid at which the measured current comes within the tolerance of the target
+# 1/I is close to linear in an rppd's length, so the secant runs on it from the first two lengths.
+proc okanotch::cancel::secant {measure lengths current grid tolerance rounds what} {
     set points {}
     foreach length $lengths {
-        dict set parameters reference_l [format %gu $length]
-        set measured [expr {[dict get [Single tt $parameters] i_reference_ua]*1e-6}]
-        lappend points [list $length [expr {1.0/$measured}]]
+        lappend points [list $length [expr {1.0/[{*}$measure $length]}]]
     }
     for {set round 0} {$round < $rounds} {incr round} {
         lassign [lindex $points end-1] l0 y0
         lassign [lindex $points end] l1 y1
         if {$y1 == $y0} {
-            error "the reference current does not move between $l0 and $l1 um"
+            error "$what does not move between $l0 and $l1 um"
         }
-        set length [expr {$l0 + (1.0/$current - $y0)*($l1 - $l0)/($y1 - $y0)}]
-        set length [expr {round($length/$grid)*$grid}]
-        dict set parameters reference_l [format %gu $length]
-        set measured [expr {[dict get [Single tt $parameters] i_reference_ua]*1e-6}]
+        set length [expr {round(($l0 + (1.0/$current - $y0)*($l1 - $l0)/($y1 - $y0))/$grid)*$grid}]
+        if {$length <= 0} {
+            error "$what would need an rppd of $length um"
+        }
+        set measured [{*}$measure $length]
         if {abs($measured - $current) <= $tolerance*$current} {
-            return [dict create w $width l [format %.3f $length] current $measured]
+            return [dict create length $length measured $measured]
         }
         lappend points [list $length [expr {1.0/$measured}]]
     }
-    error [format "the reference did not come within %g%% of %g uA in %d rounds, last %.2f uA at l = %.3f um" \
-        [expr {100*$tolerance}] [expr {$current*1e6}] $rounds [expr {$measured*1e6}] $length]
+    error [format "%s did not come within %g%% of %g uA in %d rounds, last %.2f uA at l = %.3f um" \
+        $what [expr {100*$tolerance}] [expr {$current*1e6}] $rounds [expr {$measured*1e6}] $length]
 }
 
 # C2 that tunes the branch to the notch at tt, or a refusal with the numbers

@@ -309,28 +309,13 @@ proc okanotch::trap::started {rows} {
 proc okanotch::trap::Rppd {sizes drop current} {
     variable rppd
     dict with rppd {}
-    set points {}
-    foreach length $lengths {
-        set measured [dict get [Run tt [Parameters $sizes $drop 0 $length] $sizes] tt i_bias_ua]
-        lappend points [list $length [expr {1.0/$measured}]]
-    }
-    for {set round 0} {$round < $rounds} {incr round} {
-        lassign [lindex $points end-1] l0 y0
-        lassign [lindex $points end] l1 y1
-        if {$y1 == $y0} {
-            error "the rppd-referenced sink does not move between $l0 and $l1 um"
-        }
-        set length [expr {round(($l0 + (1.0/$current - $y0)*($l1 - $l0)/($y1 - $y0))/$grid)*$grid}]
-        if {$length <= 0} {
-            error "the rppd length for $current uA comes out at $length um"
-        }
-        set measured [dict get [Run tt [Parameters $sizes $drop 0 $length] $sizes] tt i_bias_ua]
-        if {abs($measured - $current) <= $tolerance*$current} {
-            return $length
-        }
-        lappend points [list $length [expr {1.0/$measured}]]
-    }
-    error [format "the rppd-referenced sink did not come within %g%% of %.2f uA in %d rounds" [expr {100*$tolerance}] $current $rounds]
+    set found [okanotch::cancel::secant [list okanotch::trap::RppdCurrent $sizes $drop] $lengths [expr {$current*1e-6}] \
+        $grid $tolerance $rounds "the rppd-referenced sink"]
+    dict get $found length
+}
+
+proc okanotch::trap::RppdCurrent {sizes drop length} {
+    expr {[dict get [Run tt [Parameters $sizes $drop 0 $length] $sizes] tt i_bias_ua]*1e-6}
 }
 
 # the one-trap expression of a series trap at a resistive node: a is the node's resistance over
