@@ -189,7 +189,7 @@ The review of the change that put the gain stages ahead of the trap cells (the d
      - The one-trap bound dropped the trap's loss at the band edge and understated the edge loss. For 8 dB at Q = 15 the exact form needs 7.1 dB at 6.1 GHz.
      - breaks the S21 budget
      - The exact expression is a function of the tool, and the sizer prints it beside the skirt from ngspice at both band edges next to the notch.
-     - tests/trap.test (trap-skirt-hand at a = 2.52 and Q = 15, trap-skirt-eight), and ``okanotch size uwb_lna``, whose skirt at 6.1 GHz is 6.64, 6.98 and 6.20 dB from ngspice at tt, ss and ff against 7.16, 7.46 and 6.83 dB from the expression. The gain budget per band edge is the second half of step 4.
+     - tests/trap.test (trap-skirt-hand at a = 2.52 and Q = 15, trap-skirt-eight), and ``okanotch size uwb_lna``, whose skirt at 6.1 GHz is 6.64, 6.98 and 6.20 dB from ngspice at tt, ss and ff against 6.49, 6.78 and 6.10 dB from the expression, and within 0.35 dB at 4.75 and 6.1 GHz at every corner and crossing (doc Gain, section The skirt). The gain budget per band edge is the second half of step 4.
    * - G3
      - A cancellation that follows gm of an rppd-referenced sink is about 2.1 times larger at ff than at ss, so a cancellation sized at ss drives the branch's net resistance negative at ff.
      - breaks stability and rejection_5g6

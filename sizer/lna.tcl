@@ -56,12 +56,7 @@ proc okanotch::lna::run {bench cellfile corner folder} {
 
     # corner lines and the netlist in front of the bench
     set lines [split [okanotch::read $bench] \n]
-    if {[dict exists $crossings $corner]} {
-        set header [okanotch::cancel::Header [lindex $lines 0] $corner {}]
-    } else {
-        set header [okanotch::predict::Header [lindex $lines 0] $corner {}]
-    }
-    set deck [join [list $header \
+    set deck [join [list [okanotch::study::Header [lindex $lines 0] $corner] \
         ".include [file normalize $cellfile]" {*}[lrange $lines 1 end]] \n]
     set log [okanotch::ngspice::run $folder $deck]
     okanotch::ngspice::figures $log [dict get $figures $kind]

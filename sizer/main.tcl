@@ -549,13 +549,13 @@ proc okanotch::Trap {name trapped limit} {
     puts ""
 
     # skirt beside the one-trap expression
-    puts [format "%-6s %8s %8s %14s %14s %14s %14s" corner node/ohm a "4.75 ngspice" "4.75 formula" "6.1 ngspice" "6.1 formula"]
-    foreach corner $corners {
+    puts [format "%-8s %8s %8s %14s %14s %14s %14s" case node/ohm a "4.75 ngspice" "4.75 formula" "6.1 ngspice" "6.1 formula"]
+    foreach corner $cases {
         set skirt [dict get $trapped skirts $corner]
-        puts [format "%-6s %8.2f %8.2f %11.2f dB %11.2f dB %11.2f dB %11.2f dB" $corner [dict get $skirt node] [dict get $skirt a] \
+        puts [format "%-8s %8.2f %8.2f %11.2f dB %11.2f dB %11.2f dB %11.2f dB" $corner [dict get $skirt node] [dict get $skirt a] \
             [dict get $skirt 4.75 simulated] [dict get $skirt 4.75 expression] [dict get $skirt 6.1 simulated] [dict get $skirt 6.1 expression]]
     }
-    puts "the skirt is S21 without the trap branch less S21 with it; the formula takes the node's resistance at 5.6 GHz and the branch's effective Q"
+    puts "the skirt is S21 without the trap branch less S21 with it; the formula takes the node's resistance at 5.6 GHz, the branch's effective Q and the block's notch"
 
     # window, shares and C2 doubled
     set window [dict get $trapped window]
@@ -566,18 +566,26 @@ proc okanotch::Trap {name trapped limit} {
     set resonances [dict values [dict get $centring resonances]]
     puts [format "C2 tunes the branch at tt to %+.2f%% from 5.6 GHz, the centre of the window for the corners' and crossings' spread of %+.2f%% to %+.2f%% about tt" \
         [expr {100*[dict get $centring target]}] [expr {100*[tcl::mathfunc::min {*}$resonances]}] [expr {100*[tcl::mathfunc::max {*}$resonances]}]]
-    puts [format "%-6s %12s %9s %10s %12s %9s %18s" corner notch/GHz offset "MIM share" predicted miss "rejection, C2 x2"]
+    puts [format "%-8s %12s %9s %10s %12s %9s %18s" case notch/GHz offset "MIM share" predicted miss "rejection, C2 x2"]
     set judged {}
     foreach corner $corners {
         set offset [dict get $trapped offsets $corner]
         set simulated [dict get $trapped minima $corner]
         set predicted [dict get $trapped predicted $corner]
         set inside [expr {$offset >= [dict get $window low] && $offset <= [dict get $window high] ? "" : " outside"}]
-        puts [format "%-6s %12.4f %+8.2f%% %9.1f%% %12.4f %+8.2f%% %15.2f dB%s" $corner [expr {$simulated/1e9}] \
+        puts [format "%-8s %12.4f %+8.2f%% %9.1f%% %12.4f %+8.2f%% %15.2f dB%s" $corner [expr {$simulated/1e9}] \
             [expr {100*$offset}] [expr {100*[dict get $trapped shares $corner]}] [expr {$predicted/1e9}] \
             [expr {100*[notch::miss $predicted $simulated]}] [dict get $trapped doubled $corner] $inside]
         lappend judged [dict create bench "uwb_lna 5.6 GHz follower" corner $corner predicted $predicted simulated $simulated]
     }
+    foreach corner $crossings {
+        set simulated [dict get $trapped minima $corner]
+        set offset [expr {$simulated/5.6e9 - 1}]
+        set inside [expr {$offset >= [dict get $window low] && $offset <= [dict get $window high] ? "" : " outside"}]
+        puts [format "%-8s %12.4f %+8.2f%% %10s %12s %9s %15.2f dB%s" $corner [expr {$simulated/1e9}] [expr {100*$offset}] \
+            "" "" "" [dict get $trapped doubled $corner] $inside]
+    }
+    puts "the tables hold no corner of the crossings, so the MIM share and the prediction are given at tt, ss and ff"
     lassign [dict get $trapped lower] lowerShare lowerCorner
     lassign [dict get $trapped upper] upperShare upperCorner
     puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
@@ -585,8 +593,8 @@ proc okanotch::Trap {name trapped limit} {
     set share [dict get $trapped shares tt]
     puts [format "the trap's MIM share at tt is %.1f%%, %s the bounds" [expr {100*$share}] \
         [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
-    set passing [lmap corner $corners {expr {[dict get $trapped doubled $corner] >= $limit ? $corner : [continue]}}]
-    puts [expr {[llength $passing] ? "C2 doubled still meets rejection_5g6 at [join $passing {, }]" : "C2 doubled fails rejection_5g6 at every corner"}]
+    set passing [lmap corner $cases {expr {[dict get $trapped doubled $corner] >= $limit ? $corner : [continue]}}]
+    puts [expr {[llength $passing] ? "C2 doubled still meets rejection_5g6 at [join $passing {, }]" : "C2 doubled fails rejection_5g6 at every corner and crossing"}]
     set judgement [notch::judge $judged]
     if {[llength [dict get $judgement misses]]} {
         error "[llength [dict get $judgement misses]] predicted notches of the follower trap miss ngspice by more than [expr {100*$notch::limit}]%"

@@ -302,10 +302,18 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
     join $lines \n
 }
 
+# corner lines of a deck at a corner or at a crossing
+proc okanotch::study::Header {title corner} {
+    if {[dict exists $okanotch::cancel::crossings $corner]} {
+        return [okanotch::cancel::Header $title $corner {}]
+    }
+    okanotch::predict::Header $title $corner {}
+}
+
 # a deck of one candidate at a corner, ports as 50 ohm loads
 proc okanotch::study::Deck {title corner netlist control} {
-    join [list [okanotch::predict::Header $title $corner {}] $netlist \
-        "Xdut RFIN RFOUT VDD 0 uwb_lna" "Vsupply VDD 0 1.2" "Rin RFIN 0 50" "Rout RFOUT 0 50" \
+    join [list [Header $title $corner] $netlist \
+        "Xdut RFIN RFOUT VDD 0 uwb_lna" "Vsupply VDD 0 {vdd}" "Rin RFIN 0 50" "Rout RFOUT 0 50" \
         ".control" {*}$control ".endc" ".end"] \n
 }
 
@@ -317,8 +325,8 @@ proc okanotch::study::ProbeDeck {title corner netlist nodes top control} {
         error "the candidate's netlist has no subcircuit line of uwb_lna to open"
     }
     set probes [join [lmap node $nodes {string cat probe_ $node}]]
-    join [list [okanotch::predict::Header $title $corner {}] $netlist \
-        "Xdut RFIN RFOUT VDD 0 $probes uwb_lna" "Vsupply VDD 0 1.2" {*}$top \
+    join [list [Header $title $corner] $netlist \
+        "Xdut RFIN RFOUT VDD 0 $probes uwb_lna" "Vsupply VDD 0 {vdd}" {*}$top \
         ".control" {*}$control ".endc" ".end"] \n
 }
 

@@ -34,7 +34,7 @@ namespace eval okanotch::trap {
     # length gives the same sink current at tt, searched by the secant on 1/I.
     variable rppd {w 1 diode 10 lengths {20 40} grid 0.01 tolerance 0.005 rounds 8}
 
-    # band-edge samples of the choice's grid, and the notch the expression is centred on
+    # band-edge samples of the choice's grid, and the frequency at which the effective Q is taken
     variable edges {4.75 165 6.1 300}
     variable centre 5.6e9
 
@@ -445,7 +445,7 @@ proc okanotch::trap::size {name sized limit folder} {
     }
     complete $crossed $crossings "sp bench"
 
-    # skirt: the block with the trap branch taken out, and the node it would load
+    # skirt at every corner and crossing: the block with the trap branch taken out, and the node it would load
     set trapped [okanotch::read $cell]
     variable edges
     set skirts [dict create]
@@ -453,10 +453,12 @@ proc okanotch::trap::size {name sized limit folder} {
     set minima [dict create]
     set nodes [dict create]
     set gains [dict create]
-    foreach corner $corners {
+    foreach corner [concat $corners $crossings] {
         lassign [okanotch::choice::Response $bare $corner "" ""] without
         lassign [okanotch::choice::Response $trapped $corner 4.5e9 6.8e9] with high
-        dict set offsets $corner [expr {[dict get $high frequency]/5.6e9 - 1}]
+        if {$corner in $corners} {
+            dict set offsets $corner [expr {[dict get $high frequency]/5.6e9 - 1}]
+        }
         dict set minima $corner [dict get $high frequency]
         set node [okanotch::choice::Node $bare D5 $corner]
         dict set nodes $corner $node
@@ -465,7 +467,8 @@ proc okanotch::trap::size {name sized limit folder} {
         set row [dict get $rows $corner]
         set a [expr {$resistance/[dict get $row r_trap_ohm]}]
         foreach {edge index} $edges {
-            set x [expr {$edge*1e9/$okanotch::trap::centre - $okanotch::trap::centre/($edge*1e9)}]
+            set notch [dict get $high frequency]
+            set x [expr {$edge*1e9/$notch - $notch/($edge*1e9)}]
             dict set skirts $corner $edge [dict create simulated [expr {[At $without $index] - [At $with $index]}] \
                 expression [dict get [skirt $a [dict get $row q_effective] $x] loss]]
         }
@@ -495,7 +498,7 @@ proc okanotch::trap::size {name sized limit folder} {
     set lower [okanotch::choice::lower $offsets [dict get $window low]]
     set upper [okanotch::choice::upper $offsets [dict get $shares tt] $spreads [dict get $window low] [dict get $window high]]
 
-    # C2 doubled on the design as sized
+    # C2 doubled on the design as sized, at every corner and crossing
     set doubled $sizes
     set side [expr {[dict get $sizes mim C2 w]*sqrt(2)}]
     dict set doubled mim C2 [dict create w [format %.3f $side] l [format %.3f $side]]
@@ -504,7 +507,7 @@ proc okanotch::trap::size {name sized limit folder} {
     set faultedCell [file join $faulted uwb_lna.spice]
     okanotch::write $faultedCell [okanotch::study::netlist $name $doubled {gate2g4 follower}]\n
     set doubledRejection [dict create]
-    foreach corner $corners {
+    foreach corner [concat $corners $crossings] {
         set figures [okanotch::lna::run [file join $okanotch::root benches uwb_lna_sp.spice] $faultedCell $corner \
             [file join $faulted sp_$corner]]
         dict set doubledRejection $corner [dict get $figures rejection_5g6_db]
