@@ -393,13 +393,7 @@ proc okanotch::command_size {args} {
         puts [format "%-6s %12.4f %+8.2f%% %9.1f%% %15.2f dB%s" $corner [expr {[dict get $notch minima $corner high]/1e9}] \
             [expr {100*$offset}] [expr {100*[dict get $notch shares $corner]}] [dict get $notch doubled $corner] $inside]
     }
-    lassign [dict get $notch lower] lowerShare lowerCorner
-    lassign [dict get $notch upper] upperShare upperCorner
-    puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
-        [expr {100*$lowerShare}] $lowerCorner [expr {100*$upperShare}] $upperCorner]
-    set share [dict get $notch shares tt]
-    puts [format "the design's share at tt is %.1f%%, %s the bounds" [expr {100*$share}] \
-        [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
+    Bounds $notch "the design's share"
     set line "centred rejection of the model against Q:"
     foreach {quality value} [dict get $notch qualities] {
         append line [format " Q %g %.1f dB," $quality $value]
@@ -586,19 +580,24 @@ proc okanotch::Trap {name trapped limit} {
             "" "" "" [dict get $trapped doubled $corner] $inside]
     }
     puts "the tables hold no corner of the crossings, so the MIM share and the prediction are given at tt, ss and ff"
-    lassign [dict get $trapped lower] lowerShare lowerCorner
-    lassign [dict get $trapped upper] upperShare upperCorner
-    puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
-        [expr {100*$lowerShare}] $lowerCorner [expr {100*$upperShare}] $upperCorner]
-    set share [dict get $trapped shares tt]
-    puts [format "the trap's MIM share at tt is %.1f%%, %s the bounds" [expr {100*$share}] \
-        [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
+    Bounds $trapped "the trap's MIM share"
     set passing [lmap corner $cases {expr {[dict get $trapped doubled $corner] >= $limit ? $corner : [continue]}}]
     puts [expr {[llength $passing] ? "C2 doubled still meets rejection_5g6 at [join $passing {, }]" : "C2 doubled fails rejection_5g6 at every corner and crossing"}]
     set judgement [notch::judge $judged]
     if {[llength [dict get $judgement misses]]} {
         error "[llength [dict get $judgement misses]] predicted notches of the follower trap miss ngspice by more than [expr {100*$notch::limit}]%"
     }
+}
+
+# the MIM-share bounds of a trap and its share at tt
+proc okanotch::Bounds {result label} {
+    lassign [dict get $result lower] lowerShare lowerCorner
+    lassign [dict get $result upper] upperShare upperCorner
+    puts [format "MIM share bounds: %.1f%% (C2 doubled leaves the window at %s) to %.1f%% (the notch stays inside at %s)" \
+        [expr {100*$lowerShare}] $lowerCorner [expr {100*$upperShare}] $upperCorner]
+    set share [dict get $result shares tt]
+    puts [format "%s at tt is %.1f%%, %s the bounds" $label [expr {100*$share}] \
+        [expr {$share >= $lowerShare && $share <= $upperShare ? "inside" : "outside"}]]
 }
 
 # the figures of a simulated candidate at tt, ss and ff, and the rows it misses
