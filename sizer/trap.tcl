@@ -142,14 +142,17 @@ proc okanotch::trap::Parameters {sizes drop {useConstant 1} {rppdLength 20}} {
     return $parameters
 }
 
-proc okanotch::trap::Run {names parameters sizes {bench ""} {printed ""}} {
-    if {$bench eq ""} {
-        set bench $okanotch::trap::bench
-    }
-    if {$printed eq ""} {
-        set printed $okanotch::trap::printed
-    }
+proc okanotch::trap::Run {names parameters sizes} {
+    variable bench
+    variable printed
     okanotch::cancel::run $names $parameters [file join $okanotch::root $bench] [Reference $sizes] $printed
+}
+
+# C2 that tunes the branch to the bench's notch at tt
+proc okanotch::trap::Tune {parameters sizes} {
+    variable bench
+    variable printed
+    okanotch::cancel::tune $parameters [file join $okanotch::root $bench] [Reference $sizes] $printed
 }
 
 # share, passive and effective Q of one case's figures, at the notch
@@ -227,11 +230,10 @@ proc okanotch::trap::Walk {sizes drop} {
     for {set count $first} {$count <= $last} {incr count $step} {
         set trial [sizes $sizes $count]
         dict unset trial mim C2
-        set tuned [okanotch::cancel::tune [Parameters $trial $drop] [file join $okanotch::root $okanotch::trap::bench] \
-            [Reference $trial] $okanotch::trap::printed]
+        set tuned [Tune [Parameters $trial $drop] $trial]
         dict set trial mim C2 [dict get $tuned mim]
         set results [Run $names [Parameters $trial $drop] $trial]
-        set judged [okanotch::cancel::judge $results]
+        set judged [okanotch::cancel::judge [dict remove $results ss]]
         set quality [dict get [row [dict get $results ss]] q_effective]
         lappend steps [dict create count $count share [dict get $judged share] case [dict get $judged case] quality $quality]
         dict set kept $count [dict create sizes $trial judged $judged]
@@ -243,11 +245,15 @@ proc okanotch::trap::Walk {sizes drop} {
     dict create count $chosen sizes [dict get $kept $chosen sizes] judged [dict get $kept $chosen judged] steps $steps
 }
 
+# .param values of the reference's benches, whose probe is one copy finger
+proc okanotch::trap::Copy {sizes} {
+    set copy [dict get $sizes device gm_copy]
+    dict create copy_w [format %gu [dict get $copy w]] copy_l [format %gu [dict get $copy l]]
+}
+
 # one sink finger's current, the unit device's gm and the set resistance at the operating point
 proc okanotch::trap::Operating {sizes names} {
-    set copy [dict get $sizes device gm_copy]
-    set parameters [dict create copy_w [format %gu [dict get $copy w]] copy_l [format %gu [dict get $copy l]]]
-    okanotch::cancel::run $names $parameters [file join $okanotch::root benches constant_gm_op.spice] \
+    okanotch::cancel::run $names [Copy $sizes] [file join $okanotch::root benches constant_gm_op.spice] \
         [Reference $sizes] {finger_ua unit_ua wide_ua unit_gm_us resistor_ohm supply_ua bias_v}
 }
 
@@ -263,10 +269,8 @@ proc okanotch::trap::Startup {names parameters cells} {
 }
 
 proc okanotch::trap::Bias {sizes names} {
-    set copy [dict get $sizes device gm_copy]
     set operating [Operating $sizes $names]
-    set started [Startup $names [dict create copy_w [format %gu [dict get $copy w]] copy_l [format %gu [dict get $copy l]]] \
-        [Reference $sizes]]
+    set started [Startup $names [Copy $sizes] [Reference $sizes]]
     set rows [dict create]
     foreach name $names {
         dict set rows $name [dict merge [dict get $operating $name] [dict get $started $name]]
@@ -399,8 +403,7 @@ proc okanotch::trap::size {name sized limit folder} {
     dict unset untuned mim C2
     set tuning [Parameters $untuned $drop]
     dict set tuning notch [expr {5.6e9*(1 + $target)}]
-    set tuned [okanotch::cancel::tune $tuning [file join $okanotch::root $okanotch::trap::bench] [Reference $sizes] \
-        $okanotch::trap::printed]
+    set tuned [Tune $tuning $sizes]
     dict set sizes mim C2 [dict get $tuned mim]
     set centring [dict create target $target resonances $resonances window $window]
 
