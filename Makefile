@@ -27,9 +27,11 @@ build/extracted/%.spice: netlist/%.spice models/inductor2.spice sizer/extract.tc
 # full tables in build/tables, compact ones committed under tables/
 tables:
 	$(TCLSH) sizer/okanotch characterise
+	$(TCLSH) sizer/okanotch characterise -device sg13_lv_pmos
 
 compact-tables:
 	$(TCLSH) sizer/okanotch characterise -compact -out tables
+	$(TCLSH) sizer/okanotch characterise -compact -device sg13_lv_pmos -out tables
 
 benchmark:
 	$(TCLSH) sizer/okanotch benchmark

@@ -3,7 +3,7 @@ constant-gm reference operating point: one sink finger's current, and the unit d
 * the copy's and what one sink finger draws at the same drain voltage.
 
 Vsupply vdd 0 {vdd}
-Xreference vdd 0 bias constant_gm
+Xreference vdd 0 bias mirror constant_gm
 Eprobe probe_top 0 bias 0 1
 Vprobe probe_top probe 0
 XMprobe probe bias 0 0 sg13_lv_nmos w={copy_w} l={copy_l} ng=1

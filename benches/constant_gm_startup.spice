@@ -9,7 +9,7 @@ constant-gm reference start-up: the supply ramps from 0 V, and one sink finger's
 .csparam stop={stop}
 
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-Xreference vdd 0 bias constant_gm
+Xreference vdd 0 bias mirror constant_gm
 Eprobe probe_top 0 bias 0 1
 Vprobe probe_top probe 0
 XMprobe probe bias 0 0 sg13_lv_nmos w={copy_w} l={copy_l} ng=1

@@ -17,7 +17,7 @@ XM2 vdd gate2 source2 0 sg13_lv_nmos w={m2_w} l={m2_l} ng={m2_ng}
 XCs source2 0 cap_cmim w={cs_w} l={cs_l}
 
 * the two references
-Xreference vdd 0 constant_bias constant_gm
+Xreference vdd 0 constant_bias mirror constant_gm
 Vrppd vdd rppd_top 0
 XRrppd rppd_top rppd_bias 0 rppd w={rppd_w} l={rppd_l}
 XMrppd rppd_bias rppd_bias 0 0 sg13_lv_nmos w={rppd_diode_w} l={copy_l} ng={rppd_diode_ng}

@@ -11,9 +11,9 @@ Commands
 
    * - Command
      - Does
-   * - ``okanotch characterise``
-     - writes the full sg13_lv_nmos tables into build/tables
-   * - ``okanotch characterise -compact -out tables``
+   * - ``okanotch characterise ?-device NAME?``
+     - writes the full tables of sg13_lv_nmos, or of the named device, into build/tables
+   * - ``okanotch characterise -compact ?-device NAME? -out tables``
      - writes the compact tables that are committed under tables/
    * - ``okanotch extract CELL ...``
      - writes the own extraction build/extracted/CELL.spice (doc/extraction.rst)
@@ -34,7 +34,7 @@ Commands
    * - ``okanotch study ?-l1 L? ?CANDIDATE ...?``
      - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc Front-end study)
    * - ``okanotch size uwb_lna ?-check?``
-     - chooses the front end over the study's attempts, sizes its loss-cancelled 5.6 GHz trap (doc Gain), derives the trap's notch window and MIM-share bounds, runs the block at the corners and crossings, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
+     - chooses the front end over the study's attempts, searches its stacked gain stages, chooses L2 and sizes the loss-cancelled 5.6 GHz trap (doc Gain), derives the trap's notch window and MIM-share bounds, prints the gain budget, the noise cascade, the stages' bias and K, runs the block at the corners and crossings, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
 
 The options of ``characterise`` are these.
 
@@ -45,11 +45,14 @@ The options of ``characterise`` are these.
      - Meaning
      - Default
    * - -compact
-     - the compact grid instead of the full one
+     - the compact grid and geometries instead of the full ones
      - off
+   * - -device NAME
+     - the device, sg13_lv_nmos or sg13_lv_pmos
+     - sg13_lv_nmos
    * - -sets NAMES
      - the corner and temperature sets to run
-     - all seven
+     - the device's sets (Characterisation, below)
    * - -out FOLDER
      - where the tables go
      - build/tables, or build/tables_compact with -compact
@@ -65,23 +68,35 @@ Characterisation
 
 The front end's M1 runs at VDS = 0 with no drain current, and M2 in weak inversion. Tables of gm/ID made at a saturated bias do not describe that region, so ``characterise`` tabulates sg13_lv_nmos from VDS = 0 upward in every cornerMOSlv corner, for the drawn device.
 
+The constant-gm reference (doc Gain) mirrors its current through sg13_lv_pmos devices of one 4 um finger at L = 1 um in weak to moderate inversion, and a copy of 29 such fingers feeds the gain stages' bias. The sizer prints that copy's current from the PMOS table at its own VSG and VSD beside ngspice's at tt, ss and ff. ``characterise -device sg13_lv_pmos`` tabulates that device at the three corners of the specification.
+
 .. list-table:: Sets
    :header-rows: 1
 
    * - Set
      - Corner
      - Temperature
-   * - tt_27C, ss_27C, ff_27C, sf_27C, fs_27C
-     - tt, ss, ff, sf, fs
+     - Devices that run it by default
+   * - tt_27C
+     - tt
      - 27 °C
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - ss_27C, ff_27C, sf_27C, fs_27C
+     - ss, ff, sf, fs
+     - 27 °C
+     - sg13_lv_nmos
    * - ss_85C
      - ss
      - 85 °C
+     - sg13_lv_nmos, sg13_lv_pmos
    * - ff_n40C
      - ff
      - −40 °C
+     - sg13_lv_nmos, sg13_lv_pmos
 
-The last two are the signoff corners of the specification. Source and bulk are grounded (VSB = 0).
+The last two are the signoff corners of the specification. Either device runs any set that -sets names.
+
+The source and bulk of sg13_lv_nmos are grounded (VSB = 0). Those of sg13_lv_pmos sit at a 1.2 V supply, and the deck's gate and drain sources hold VSG and VSD, so that its sweep runs from 0 to 1.2 V as the NMOS's does. Its tables give VSG and VSD in the columns VGS and VDS and every other column as a magnitude, ID as the current out of the drain. ``okanotch::tables::device`` and ``okanotch::tables::lookup`` therefore serve both devices unchanged. PSP reports the PMOS's ids, gm, gds and capacitances as magnitudes already, so the rows change no sign.
 
 The capacitances of a device per um of width depend on how it is drawn. At tt, VGS = 0.3 V and VDS = 0.6 V, Cgd is 5.86 fF for one 10 um finger and 17.43 fF for four, because the overlap capacitance carries a part for each device beside the part for each finger. The kit's subcircuit gives the drain area and perimeter by one expression for odd finger counts and another for even ones, so the junction part of Cdb does not scale with the count either. Within one parity and at a fixed finger width, every quantity of the device is a line in the finger count. The tables therefore hold devices of one to four fingers of each finger width, and a lookup of any count uses the two tabulated counts of its parity.
 
@@ -97,17 +112,39 @@ The capacitances of a device per um of width depend on how it is drawn. At tt, V
    * - VDS
      - 0, 1 to 10 mV in 1 mV steps, 12 to 20 mV in 2 mV steps, 25 to 45 mV in 5 mV steps, then 50 mV to 1.2 V in 25 mV steps, 68 points
      - the same points under 50 mV, then 50 mV to 1.2 V in 50 mV steps, 45 points
-   * - L
+
+.. list-table:: Geometries
+   :header-rows: 1
+
+   * - Device
+     - Tables
+     - L
+     - Finger width
+     - NG
+     - Points of a set
+   * - sg13_lv_nmos
+     - full
      - 0.13, 0.18, 0.25 and 0.5 um
-     - 0.13 um
-   * - finger width
      - 2, 5 and 10 um
-     - 10 um
-   * - NG
      - 1, 2, 3 and 4
-     - 1, 2, 3 and 4
-   * - points of a set
      - 394,944
+   * - sg13_lv_nmos
+     - compact
+     - 0.13 um
+     - 10 um
+     - 1, 2, 3 and 4
+     - 4,500
+   * - sg13_lv_pmos
+     - full
+     - 0.5, 1 and 2 um
+     - 4 um
+     - 1, 2, 3 and 4
+     - 98,736
+   * - sg13_lv_pmos
+     - compact
+     - 1 um
+     - 4 um
+     - 1, 2, 3 and 4
      - 4,500
 
 Each run covers one set, one length and one finger width. Its deck holds the four devices on shared gate and drain nodes, steps VDS with ``alter`` and sweeps VGS with a dc analysis at each step. The sweep saves the model's operating-point currents, conductances and capacitances of every device.
@@ -123,7 +160,7 @@ Columns
      - Source
    * - VGS, VDS
      - V
-     - the bias
+     - the bias, VSG and VSD for sg13_lv_pmos
    * - L, W
      - um
      - the drawn length and the total width, NG times the finger width
@@ -163,7 +200,7 @@ Columns
 
 The operating point's cgd and cgg leave the overlaps out, and its cdd leaves out the overlap and the drain junction, so the columns add them. The sums are the quasi-static capacitances that Y-parameters at 1 GHz give, with one exception. The gate resistance of the model (rg) lets the drain reach the inner gate through Cgd, which adds gm·rg·Cgd to Im(Y22)/ω and none to the operating point. With four 10 um fingers at tt, VGS = 0.6 V and VDS = 1.2 V that term is 0.54 fF against 23.1 fF of Cgd + Cdb (tests/tables.test, tables-cdb-gate-resistance). In weak inversion and in triode at VDS = 0, where the traps run, it is under 0.1% of Cdb.
 
-In triode Cdb is not a junction capacitance alone. At VDS = 0 with the gate at 1.2 V it is negative for L = 0.5 um, where the intrinsic cdd falls below cgd.
+In triode Cdb is not a junction capacitance alone. At VDS = 0 with the gate at 1.2 V it is negative for sg13_lv_nmos at L = 0.5 um, where the intrinsic cdd falls below cgd. For sg13_lv_pmos it is negative there at every tabulated length, −3.5 fF for one 4 um finger at L = 1 um, and Y-parameters give the same value (tests/tables_pmos.test, tables-pmos-y-triode).
 
 Edge rules
 ----------
@@ -178,7 +215,7 @@ ngspice writes the raw ID, gm, gds and capacitance sums, and the derived columns
 Runs
 ----
 
-Each ngspice run has its own folder under build/characterise, one thread (num_threads=1), the kit's .spiceinit beside the deck and PDK=ihp-sg13g2. A pool starts as many runs at once as the machine has cores. While they run, the terminal shows the points done against the points planned for each set.
+Each ngspice run has its own folder under build/characterise/DEVICE, one thread (num_threads=1), the kit's .spiceinit beside the deck and PDK=ihp-sg13g2. A pool starts as many runs at once as the machine has cores. While they run, the terminal shows the points done against the points planned for each set.
 
 ngspice can exit with status 0 after a failed divide or a missing vector. Every log is therefore searched for errors, every data file is held to its expected row count, and the VGS of every data row is held to the grid, whatever the exit status. A failed run stops the command with a message that names the set, the length, the finger width and the bias point. The command deletes the tables it is about to write before it starts, and writes the new ones only when every run has passed, so a failed command leaves no table in place.
 
@@ -187,12 +224,14 @@ Lookup
 
 ``okanotch::tables::device TABLE L W NG VGS VDS`` returns every column for a drawn device of NG fingers and total width W at a tabulated L. It interpolates the columns that add up over the fingers (ID, gm, gds and the capacitances) bilinearly in VGS and VDS at each of the two tabulated counts of NG's parity and finger width W/NG, takes the line through them to NG, and forms ID/W, gm/ID, fT, Rch and the flag from the result by the edge rules. ``okanotch::tables::lookup TABLE COLUMN L W NG VGS VDS`` returns one column. A lookup fails for a bias outside the grid, a length or finger width that is not tabulated, a parity with fewer than two tabulated counts, a count that is not whole, and a column that is na. It never extrapolates in VGS or VDS.
 
+The sizer reads the committed compact table of a corner with ``okanotch::predict::table CORNER ?DEVICE?``, where CORNER is tt, ss or ff (the sets tt_27C, ss_85C and ff_n40C) and DEVICE is sg13_lv_nmos by default. ``okanotch::predict::table ss sg13_lv_pmos`` reads tables/sg13_lv_pmos_ss_85C.csv, and ``okanotch::tables::lookup $table gm 1 4 1 0.45 0.6`` then gives gm of one 4 um PMOS finger at L = 1 um, VSG = 0.45 V and VSD = 0.6 V. A device other than the two fails with both named.
+
 ``okanotch::tables::read PATH`` loads a table and fails on a missing generator line, a wrong header, a cell that is neither a number nor na, na in a bias or geometry column, or an unknown flag.
 
 Compact tables
 --------------
 
-The compact table of each set is committed as tables/sg13_lv_nmos_SET.csv, written by ``make compact-tables``. Its first line names the generator. It holds what the sizer looks up, the 10 um finger at L = 0.13 um. CI regenerates the compact tables and compares them with the committed ones (tests/tables.test). Two values agree when they differ by at most 0.1% of the larger. Values below a noise floor in both tables agree whatever their ratio: 1e-12 A for ID, 1e-12 S for gm and gds, 1e-7 A/m for ID/W and 1e-19 F for the capacitances. ``make tables`` builds the full tables in build/tables.
+The compact tables are committed as tables/DEVICE_SET.csv. Those of sg13_lv_nmos cover all seven sets and are written by ``make compact-tables``. Those of sg13_lv_pmos cover tt_27C, ss_85C and ff_n40C and are written by ``okanotch characterise -compact -device sg13_lv_pmos -out tables``. The first line of each names the generator. They hold what the sizer looks up, the 10 um NMOS finger at L = 0.13 um and the reference's 4 um PMOS finger at L = 1 um. CI regenerates the compact tables and compares them with the committed ones (tests/tables.test and tests/tables_pmos.test). Two values agree when they differ by at most 0.1% of the larger. Values below a noise floor in both tables agree whatever their ratio: 1e-12 A for ID, 1e-12 S for gm and gds, 1e-7 A/m for ID/W and 1e-19 F for the capacitances. ``make tables`` builds the full sg13_lv_nmos tables in build/tables, and ``okanotch characterise -device sg13_lv_pmos`` the full sg13_lv_pmos tables beside them. One run of ``okanotch characterise -device sg13_lv_pmos -jobs 3`` built the full PMOS tables of the three sets in 12.3 s.
 
 Checks
 ------
@@ -232,6 +271,38 @@ tests/tables.test holds lookups of the committed tt table against separate ngspi
      - 5%
 
 One run of tests/tables.test on the committed tables printed lookups of M2 within 0.1% of the Y-parameters at the grid point and within 0.6% between grid points, and lookups of M1 within 0.01%.
+
+tests/tables_pmos.test holds lookups of the committed sg13_lv_pmos tt table against separate ngspice runs at tt 27 °C and L = 1 um in the same way, with source and bulk at the 1.2 V supply. Its ID is the current of the drain's source at the operating point and its gm is Re(Y21) at 1 GHz, so that neither comes from the values that the table was made from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Device and bias
+     - Second estimate
+     - Limit
+   * - ID, gm, Cgs, Cgd, Cdb, Cgg
+     - the mirror's finger (W = 4 um, NG = 1), two fingers and five fingers, VSG = 0.45 V, VSD = 0.6 V
+     - Y-parameters at 1 GHz of two devices, one driven at the gate and one at the drain, and the drain current
+     - 2%
+   * - Cgs, Cgd, Cdb, Cgg
+     - the mirror's finger between grid points, VSG = 0.47 V, VSD = 0.57 V
+     - the same
+     - 2%
+   * - Cgs, Cgd, Cdb, Cgg
+     - the mirror's finger in triode, VSG = 1.2 V, VSD = 0
+     - the same
+     - 2%
+   * - fT
+     - one 4 um finger, VSG = 0.7 V, VSD = 0.6 V
+     - gm from an op and Cgg from a gate-driven ac run
+     - 0.2%
+   * - Rch
+     - one 4 um finger, VSG = 1.2 V, VSD = 10 mV
+     - ΔVSD/ΔID of two op runs at 9.5 and 10.5 mV
+     - 0.5%
+
+One run of tests/tables_pmos.test printed lookups of the mirror within 0.09% of the Y-parameters at grid points, five fingers included, and within 0.53% between grid points. ``PDK=ihp-sg13g2 tclsh tests/all.tcl tables_pmos.test`` took 2.6 s.
 
 Benchmark
 ---------

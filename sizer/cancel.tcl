@@ -4,13 +4,15 @@ namespace eval okanotch::cancel {
     # greatest cancelled share (r_passive - r_trap)/r_passive that any case may take
     variable share 0.5
 
-    # the crossings of the plan, each with its passive corner, temperature and supply
+    # the crossings of the plan and the top of the supply range at ff, each with its passive
+    # corner, temperature and supply
     variable supply 1.2
     variable crossings {
         ss_cold {mos ss passive wcs temp -40 vdd 1.2}
         ff_hot {mos ff passive bcs temp 85 vdd 1.14}
         ss_bcs {mos ss passive bcs temp 85 vdd 1.2}
         ff_wcs {mos ff passive wcs temp -40 vdd 1.2}
+        ff_top {mos ff passive bcs temp -40 vdd 1.26}
     }
 
     # mismatch samples at tt, sample N drawn with seed N

@@ -8,11 +8,26 @@ namespace eval okanotch::characterise {
         ss_85C  {corner ss temp 85}
         ff_n40C {corner ff temp -40}
     }
-    variable lengths {0.13 0.18 0.25 0.5}
-    variable fingers {2 5 10}
+
+    # The lengths and finger widths in um of each device's full and compact plans, and its
+    # default sets where it does not take every set. The PMOS covers the reference's mirror.
+    variable devices {
+        sg13_lv_nmos {
+            polarity n
+            full {lengths {0.13 0.18 0.25 0.5} fingers {2 5 10}}
+            compact {lengths 0.13 fingers 10}
+        }
+        sg13_lv_pmos {
+            polarity p sets {tt_27C ss_85C ff_n40C}
+            full {lengths {0.5 1 2} fingers 4}
+            compact {lengths 1 fingers 4}
+        }
+    }
     variable counts {1 2 3 4}
     variable abstol 1e-12
     variable columns {VGS VDS L W NG ID gm gds ID/W gm/ID fT Cgs Cgd Cdb Cgg Rch flag}
+
+    # device of a run that names none
     variable device sg13_lv_nmos
 
     # raw values of one device in a data line, in this order
@@ -42,19 +57,42 @@ proc okanotch::characterise::vds_grid {{step 0.025}} {
 }
 
 # plan of one table
-proc okanotch::characterise::plan {compact} {
-    variable lengths
-    variable fingers
+proc okanotch::characterise::plan {compact {device sg13_lv_nmos}} {
+    variable devices
     variable counts
+    check_device $device
     if {$compact} {
-        return [dict create lengths {0.13} fingers {10} counts $counts vgs [vgs_grid 0.05] vds [vds_grid 0.05]]
+        return [dict merge [dict get $devices $device compact] \
+            [dict create counts $counts vgs [vgs_grid 0.05] vds [vds_grid 0.05]]]
     }
-    dict create lengths $lengths fingers $fingers counts $counts vgs [vgs_grid] vds [vds_grid]
+    dict merge [dict get $devices $device full] [dict create counts $counts vgs [vgs_grid] vds [vds_grid]]
 }
 
 proc okanotch::characterise::set_names {} {
     variable sets
     dict keys $sets
+}
+
+proc okanotch::characterise::device_names {} {
+    variable devices
+    dict keys $devices
+}
+
+proc okanotch::characterise::check_device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "unknown device '$name': the devices are [join [device_names] {, }]"
+    }
+}
+
+# sets that a device runs when none are named
+proc okanotch::characterise::device_sets {name} {
+    variable devices
+    check_device $name
+    if {[dict exists $devices $name sets]} {
+        return [dict get $devices $name sets]
+    }
+    set_names
 }
 
 proc okanotch::characterise::check_set {name} {
@@ -65,11 +103,12 @@ proc okanotch::characterise::check_set {name} {
 }
 
 # one deck for one set, length and finger width
-proc okanotch::characterise::deck {name length finger plan} {
+proc okanotch::characterise::deck {name length finger plan {device sg13_lv_nmos}} {
     variable sets
     variable abstol
-    variable device
+    variable devices
     check_set $name
+    check_device $device
     set corner [dict get $sets $name corner]
     set temp [dict get $sets $name temp]
     set vgs [dict get $plan vgs]
@@ -78,11 +117,20 @@ proc okanotch::characterise::deck {name length finger plan} {
     set lines [list "$device $name L=$length finger $finger" \
         ".lib cornerMOSlv.lib mos_$corner" \
         ".temp $temp" \
-        ".options abstol=$abstol" \
-        "Vgate gate 0 dc 0" \
-        "Vdrain drain 0 dc 0"]
+        ".options abstol=$abstol"]
+    if {[dict get $devices $device polarity] eq "n"} {
+        set source 0
+        lappend lines "Vgate gate 0 dc 0" "Vdrain drain 0 dc 0"
+    } else {
+
+        # The PMOS's sources hold VSG and VSD under a 1.2 V supply at source and bulk, so that
+        # the sweep and the bias columns run from 0 to 1.2 V as for the NMOS. PSP reports ids,
+        # gm, gds and the capacitances of a PMOS as magnitudes, so no value changes sign.
+        set source supply
+        lappend lines "Vsupply supply 0 dc 1.2" "Vgate supply gate dc 0" "Vdrain supply drain dc 0"
+    }
     foreach count [dict get $plan counts] {
-        lappend lines "XM$count drain gate 0 0 $device w=[expr {$count*$finger}]u l=${length}u ng=$count"
+        lappend lines "XM$count drain gate $source $source $device w=[expr {$count*$finger}]u l=${length}u ng=$count"
     }
 
     # The capacitances are the operating point's. Its cgd and cgg leave the overlaps
@@ -169,8 +217,8 @@ proc okanotch::characterise::line {row} {
     join $cells ,
 }
 
-proc okanotch::characterise::start {name length finger plan folder} {
-    okanotch::ngspice::start $folder [deck $name $length $finger $plan]
+proc okanotch::characterise::start {name length finger plan folder {device sg13_lv_nmos}} {
+    okanotch::ngspice::start $folder [deck $name $length $finger $plan $device]
 }
 
 # csv lines of a finished run, or an error naming the set, geometry and bias
@@ -253,26 +301,32 @@ proc okanotch::characterise::done {folder counts} {
     expr {[file size $data]/((1 + [llength $raw]*$counts)*16 + 1)}
 }
 
-proc okanotch::characterise::heading {name compact} {
+proc okanotch::characterise::heading {name compact {device sg13_lv_nmos}} {
     variable columns
     set kind [expr {$compact ? "compact" : "full"}]
-    return "# $kind table of sg13_lv_nmos at $name, generated by okanotch characterise (sizer/characterise.tcl)\n[join $columns ,]\n"
+    return "# $kind table of $device at $name, generated by okanotch characterise (sizer/characterise.tcl)\n[join $columns ,]\n"
 }
 
-proc okanotch::characterise::table_name {name} {
-    return sg13_lv_nmos_$name.csv
+proc okanotch::characterise::table_name {name {device sg13_lv_nmos}} {
+    check_device $device
+    return ${device}_$name.csv
 }
 
 # every set, through a pool of ngspice runs
 proc okanotch::characterise::run {args} {
     variable ::okanotch::root
-    set options [okanotch::options $args [dict create -compact 0 -sets [set_names] -out "" -jobs 0 \
+    variable device
+    set options [okanotch::options $args [dict create -compact 0 -device $device -sets "" -out "" -jobs 0 \
         -progress 1 -kit ihp-sg13g2 -work "" -plan ""]]
     dict with options {}
     okanotch::kit ${-kit}
+    check_device ${-device}
     set plan ${-plan}
     if {$plan eq ""} {
-        set plan [plan ${-compact}]
+        set plan [plan ${-compact} ${-device}]
+    }
+    if {![llength ${-sets}]} {
+        set -sets [device_sets ${-device}]
     }
     foreach name ${-sets} {
         check_set $name
@@ -287,13 +341,13 @@ proc okanotch::characterise::run {args} {
     }
     set work ${-work}
     if {$work eq ""} {
-        set work [file join $root build characterise]
+        set work [file join $root build characterise ${-device}]
     }
 
     # the old tables go first, so that a failed run leaves none in place
     file mkdir $out
     foreach name ${-sets} {
-        file delete -force [file join $out [table_name $name]]
+        file delete -force [file join $out [table_name $name ${-device}]]
     }
 
     set queue {}
@@ -319,7 +373,7 @@ proc okanotch::characterise::run {args} {
             while {[llength $running] < $jobs && [llength $queue]} {
                 lassign [lindex $queue 0] name length finger folder
                 set queue [lrange $queue 1 end]
-                lappend running [list [start $name $length $finger $plan $folder] $name $length $finger $folder]
+                lappend running [list [start $name $length $finger $plan $folder ${-device}] $name $length $finger $folder]
             }
             after 200
             set still {}
@@ -363,9 +417,9 @@ proc okanotch::characterise::run {args} {
     # tables appear only when every run of every set has passed
     set written {}
     foreach name ${-sets} {
-        set path [file join $out [table_name $name]]
+        set path [file join $out [table_name $name ${-device}]]
         set channel [open $path.part w]
-        puts -nonewline $channel [heading $name ${-compact}]
+        puts -nonewline $channel [heading $name ${-compact} ${-device}]
         foreach job $runs {
             if {[lindex $job 0] eq $name} {
                 puts -nonewline $channel [okanotch::read [file join [lindex $job 3] rows.csv]]

@@ -181,7 +181,8 @@ proc okanotch::choice::lower {offsets low} {
 }
 
 # the greatest MIM share that keeps the notch inside the window at ff with bcs and at ss with
-# wcs, from the design's own offsets and share and the MIM's spread at those corners
+# wcs, and at any other case given a MIM spread, from the design's own offsets and share; a
+# case whose MIM shrinks is held at the window's upper edge and one whose MIM grows at its lower
 proc okanotch::choice::upper {offsets share spreads low high} {
     Offsets $offsets
     foreach corner {ff ss} {
@@ -189,16 +190,25 @@ proc okanotch::choice::upper {offsets share spreads low high} {
             error "the upper bound needs the offset and the MIM spread at $corner"
         }
     }
-    set spread [dict get $spreads ff]
-    set rest [expr {(1 + [dict get $offsets ff])*sqrt(1 + $spread*$share)}]
-    set fromFast [expr {(1 - ($rest/(1 + $high))**2)/(-$spread)}]
-    set spread [dict get $spreads ss]
-    set rest [expr {(1 + [dict get $offsets ss])*sqrt(1 + $spread*$share)}]
-    set fromSlow [expr {(($rest/(1 + $low))**2 - 1)/$spread}]
-    if {$fromFast <= $fromSlow} {
-        return [list $fromFast ff]
+    set found ""
+    foreach corner [concat ff ss [dict keys [dict remove $spreads ff ss]]] {
+        if {![dict exists $offsets $corner]} {
+            error "the upper bound needs the offset at $corner"
+        }
+        set spread [dict get $spreads $corner]
+        set rest [expr {(1 + [dict get $offsets $corner])*sqrt(1 + $spread*$share)}]
+        if {$spread < 0} {
+            set bound [expr {(1 - ($rest/(1 + $high))**2)/(-$spread)}]
+        } elseif {$spread > 0} {
+            set bound [expr {(($rest/(1 + $low))**2 - 1)/$spread}]
+        } else {
+            continue
+        }
+        if {$found eq "" || $bound < [lindex $found 0]} {
+            set found [list $bound $corner]
+        }
     }
-    list $fromSlow ss
+    return $found
 }
 
 proc okanotch::choice::Offsets {offsets} {
@@ -319,13 +329,16 @@ proc okanotch::choice::text {name number sizes {traps ""}} {
     if {"follower" in $traps} {
         lappend lines "* the 5.6 GHz trap in its loss-cancelled form, sized by sizer/trap.tcl"
     }
+    if {[dict exists $sizes stages] && [dict get $sizes stages] eq "stacked"} {
+        lappend lines "* the buffer stacked on the pair, the stages fed from the constant-gm reference, sized by sizer/gain.tcl"
+    }
     foreach kind {spiral device resistor mim} {
         foreach key [lsort [dict keys [dict get $sizes $kind]]] {
             set value [dict get $sizes $kind $key]
             set words {}
             foreach field [lsort [dict keys $value]] {
                 set number [dict get $value $field]
-                lappend words [string tolower ${key}_$field]=[expr {$field in {ng nr_r} ? int($number) : [format %gu $number]}]
+                lappend words [string tolower ${key}_$field]=[expr {$field in {ng nr_r count} ? int($number) : [format %gu $number]}]
             }
             lappend lines ".param [join $words]"
         }

@@ -36,11 +36,9 @@ proc okanotch::lna::Kind {bench} {
     return $kind
 }
 
-# figures of one bench run on a netlist of the LNA at a corner
-proc okanotch::lna::run {bench cellfile corner folder} {
+# deck of one bench on a netlist of the LNA at a corner
+proc okanotch::lna::deck {bench cellfile corner} {
     variable cell
-    variable figures
-    set kind [Kind $bench]
     set crossings $okanotch::cancel::crossings
     if {![dict exists $okanotch::predict::corners $corner] && ![dict exists $crossings $corner]} {
         error "unknown corner '$corner': the corners are [join [dict keys $okanotch::predict::corners] {, }] and the crossings [join [dict keys $crossings] {, }]"
@@ -56,9 +54,15 @@ proc okanotch::lna::run {bench cellfile corner folder} {
 
     # corner lines and the netlist in front of the bench
     set lines [split [okanotch::read $bench] \n]
-    set deck [join [list [okanotch::study::Header [lindex $lines 0] $corner] \
-        ".include [file normalize $cellfile]" {*}[lrange $lines 1 end]] \n]
-    set log [okanotch::ngspice::run $folder $deck]
+    join [list [okanotch::study::Header [lindex $lines 0] $corner] \
+        ".include [file normalize $cellfile]" {*}[lrange $lines 1 end]] \n
+}
+
+# figures of one bench run on a netlist of the LNA at a corner
+proc okanotch::lna::run {bench cellfile corner folder} {
+    variable figures
+    set kind [Kind $bench]
+    set log [okanotch::ngspice::run $folder [deck $bench $cellfile $corner]]
     okanotch::ngspice::figures $log [dict get $figures $kind]
 }
 

@@ -2,7 +2,7 @@ namespace eval okanotch {
     variable commands {
         extract "CELL ... writes build/extracted/CELL.spice from netlist/CELL.spice"
         spiral  "prints the model's L, Q and self-resonance of the spirals of spiral_test at tt"
-        characterise "?-compact? ?-sets NAMES? ?-out FOLDER? ?-jobs N? ?-kit NAME? writes the sg13_lv_nmos tables"
+        characterise "?-compact? ?-device NAME? ?-sets NAMES? ?-out FOLDER? ?-jobs N? ?-kit NAME? writes the tables of sg13_lv_nmos or sg13_lv_pmos"
         benchmark "times the characterisation against a single-process loop"
         inductor "-l L -f F ?-srf F? ?-outer UM? sizes a spiral for a target inductance at a frequency"
         fastcap "?-refine? ?-geometry DICT? solves the spiral capacitances with FastCap2 against the model"
@@ -30,8 +30,9 @@ proc okanotch::main {args} {
 proc okanotch::command_characterise {args} {
     package require cmdline
     set options {
-        {compact "the compact tables: L = 0.13 um on a 50 mV grid"}
-        {sets.arg "" "corner and temperature sets, such as tt_27C ss_85C"}
+        {compact "the compact tables on a 50 mV grid, of the lengths that the sizer reads"}
+        {device.arg sg13_lv_nmos "sg13_lv_nmos or sg13_lv_pmos"}
+        {sets.arg "" "corner and temperature sets, such as tt_27C ss_85C, by default every set of the device"}
         {out.arg "" "folder of the tables"}
         {jobs.arg 0 "ngspice runs at once, 0 for the core count"}
         {kit.arg ihp-sg13g2 "the process kit under PDK_ROOT"}
@@ -43,8 +44,8 @@ proc okanotch::command_characterise {args} {
     if {[llength $arguments]} {
         error "characterise takes no argument [lindex $arguments 0]"
     }
-    set run [list -compact [dict get $parsed compact] -jobs [dict get $parsed jobs] -out [dict get $parsed out] \
-        -kit [dict get $parsed kit]]
+    set run [list -compact [dict get $parsed compact] -device [dict get $parsed device] -jobs [dict get $parsed jobs] \
+        -out [dict get $parsed out] -kit [dict get $parsed kit]]
     if {[dict get $parsed sets] ne ""} {
         lappend run -sets [dict get $parsed sets]
     }
@@ -428,22 +429,164 @@ proc okanotch::command_size {args} {
     }
     puts ""
 
-    # the loss-cancelled trap in place of the passive one
-    set folder [file join $okanotch::root build study ${name}_trap]
-    set trapped [trap::size $name [dict get $result sized] $limit $folder]
-    Trap $name $trapped $limit
-    puts [choice::write [choice::text $name $number [dict get $trapped sizes] {gate2g4 follower}] $check]
+    # the gain stages stacked on the front end, searched from the plan's probe point
+    set folder [file join $okanotch::root build gain]
+    set searched [gain::search $name [dict get $result sized] [file join $folder search]]
+    Gain $searched
+
+    # L2 chosen with the stages, and the loss-cancelled trap finished on it
+    set choice [gain::choose $name [dict create sizes [dict get $searched sizes]] $limit [file join $folder inductors]]
+    Inductors $choice $limit
+    set chosen [dict get $choice chosen]
+    set trapFolder [file join $folder inductors l2_[dict get $chosen inductance]]
+    set trapped [trap::finish [dict get $chosen tuned] $name $limit $trapFolder]
+    Trap $name $trapped $limit $trapFolder
+
+    # budgets, bias and stability of the sized block
+    set sizes [dict get $trapped sizes]
+    set cell [dict get $trapped block netlist]
+    Budget [gain::budget $cell [file join $folder budget]]
+    Noise [budget::noise $cell ss [gain::groups [read $cell]] [file join $folder noise]]
+    Bias $sizes $cell [file join $folder bias]
+    Stability $cell [file join $folder stability]
+
+    gain::mims $sizes
+    puts [choice::write [choice::text $name $number $sizes {gate2g4 follower}] $check]
+}
+
+# the search's path and the point it found
+proc okanotch::Gain {searched} {
+    puts "gain stages: the buffer stacked on the pair, both fed from a copy of the constant-gm reference's mirror"
+    puts "search from the plan's probe point, best step of every lever either way per pass, at most $gain::passes passes, [dict get $searched runs] runs"
+    puts [format "%-5s %-8s %10s  %s" pass lever value "least margin"]
+    foreach step [dict get $searched path] {
+        lassign [dict get $step least] corner figure margin
+        puts [format "%-5d %-8s %10s  %+.2f, %s at %s" [dict get $step pass] [dict get $step lever] [dict get $step value] $margin $figure $corner]
+    }
+    set line "levers:"
+    dict for {lever value} [dict get $searched point] {
+        append line " $lever $value,"
+    }
+    puts [string trimright $line ,]
+    puts "the levers are the stage copy in 4/1 um fingers, Rf and Rz in ohms, M3, M4 and M5 in 10 um fingers, L8 in nH, Cout and Cd in farads, and the Z and D5 chokes' outer diameters in um"
+    puts ""
+}
+
+# the L2 table and the choice
+proc okanotch::Inductors {choice limit} {
+    puts "L2 chosen with the gain stages, each spiral's trap walked and centred again"
+    puts [format "%-5s %-26s %8s %4s %8s %15s %15s %17s %15s %8s" L2/nH "w s d turns" srf/GHz M2 "Q ceiling" "skirt 4.75 ss" "skirt 6.1 ss" "worst rejection" "S11 ff/ff_wcs" "lift"]
+    foreach candidate [dict get $choice candidates] {
+        if {[dict exists $candidate failed]} {
+            puts [format "%-5s %s" [dict get $candidate inductance] [dict get $candidate failed]]
+            continue
+        }
+        set tuned [dict get $candidate tuned]
+        set geometry [dict get $candidate geometry]
+        set ceiling [trap::ceiling [dict get $tuned rows ss] [dict get $tuned rows ff] [dict get $tuned judged bound]]
+        set skirt [dict get $tuned skirts ss]
+        lassign [dict get $candidate judged rejection] rejection case
+        puts [format "%-5s %-26s %8.2f %4d %8.1f %6.2f / %6.2f %6.2f / %6.2f %9.2f %-7s %6.2f / %6.2f %+8.2f" [dict get $candidate inductance] \
+            "[dict get $geometry w] [dict get $geometry s] [dict get $geometry d] [dict get $geometry nr_r]" \
+            [expr {[dict get $candidate resonance]/1e9}] [dict get $candidate fingers] $ceiling \
+            [dict get $skirt 4.75 simulated] [dict get $skirt 4.75 reactance] [dict get $skirt 6.1 simulated] [dict get $skirt 6.1 reactance] \
+            $rejection $case [dict get $tuned block corners ff sp s11_high_max_db] [dict get $tuned crossings ff_wcs s11_high_max_db] \
+            [dict get $candidate lift]]
+        set passive [dict get $tuned passive]
+        set meets [expr {[tcl::mathfunc::min {*}[dict values $passive]] >= $limit}]
+        puts [format "      passive branch alone: rejection_5g6 %.2f, %.2f and %.2f dB at tt, ss and ff, %s" \
+            [dict get $passive tt] [dict get $passive ss] [dict get $passive ff] [expr {$meets ? "meets the row" : "misses the row"}]]
+        set missed [dict get $candidate missed]
+        puts "      limits missed: [expr {[llength $missed] ? [join $missed {; }] : "none"}]"
+    }
+    puts "skirts are ngspice / the reactance expression 10 log10(1 + (Rn/(x w0 L2))^2); lift is S21 at 6.1 GHz at ss less the least of 3.1, 4.75 and 10.6 GHz"
+    set chosen [dict get $choice chosen]
+    if {[llength [dict get $chosen missed]]} {
+        puts "no L2 meets every limit of the choice; chosen: [dict get $chosen inductance] nH, which misses the fewest"
+    } else {
+        puts "chosen: [dict get $chosen inductance] nH"
+    }
+    puts ""
+}
+
+# stage gains and skirts at tt, ss and ff
+proc okanotch::Budget {found} {
+    puts "gain budget from ngspice's node voltages, dB (stages from the available source voltage; skirts are S21 without the trap less S21 with it)"
+    puts [format "%-7s %6s %9s %7s %9s %10s %10s %8s %10s %10s" corner GHz source-X X-Z Z-gate5 gate5-D5 D5-RFOUT S21 "skirt 2.4" "skirt 5.6"]
+    foreach corner {tt ss ff} {
+        dict for {edge row} [dict get $found $corner sized] {
+            puts [format "%-7s %6s %9.2f %7.2f %9.2f %10.2f %10.2f %8.2f %10.2f %10.2f" $corner $edge {*}[dict get $row stages] \
+                [dict get $row s21_db] [dict get $found $corner skirt $edge 2g4] [dict get $found $corner skirt $edge 5g6]]
+        }
+    }
+    puts ""
+}
+
+# the noise cascade at ss
+proc okanotch::Noise {found} {
+    puts "noise cascade at ss from ngspice's noise contributions: NF in dB after the source and each group"
+    set groups [dict keys [dict get $found 3.1 cascade]]
+    set line [format "%-6s" GHz]
+    foreach group [lrange $groups 1 end] {
+        append line [format " %9s" $group]
+    }
+    puts $line
+    dict for {edge row} $found {
+        set line [format "%-6s" $edge]
+        foreach group [lrange $groups 1 end] {
+            append line [format " %9.2f" [dict get $row cascade $group]]
+        }
+        puts $line
+    }
+    puts "Rx holds Rx and Ry, Rf holds Rf and its MIM, the pair holds M3, M4, their gates' MIMs and bias resistors and Z's choke and Rz, the buffer holds M5 and D5's parts to RFOUT, bias the stages' reference and its MIMs"
+    puts ""
+}
+
+# the stages' bias at every corner and crossing
+proc okanotch::Bias {sizes cell folder} {
+    set cases [concat {tt ss ff} [dict keys $cancel::crossings]]
+    puts "stage bias from the constant-gm reference: headroom is VDS less VDSAT in mV, the copy's current from the sg13_lv_pmos table beside ngspice"
+    puts [format "%-8s %8s %8s %8s %8s %12s %12s %14s %10s" case M3 M4 M5 copy "reference/mA" "stack/mA" "copy table/mA" supply/mA]
+    set short {}
+    foreach case $cases {
+        set figures [gain::Operating $cell $case [file join $folder $case]]
+        set table [expr {$case in {tt ss ff} ? [format %.4f [gain::Copy $sizes $case $figures]] : "-"}]
+        puts [format "%-8s %8.0f %8.0f %8.0f %8.0f %12.4f %12.3f %8s/%.4f %10.3f" $case \
+            {*}[lmap device {M3 M4 M5 Mstage_copy} {expr {1000*[dict get $figures ${device}_headroom]}}] \
+            [dict get $figures reference_ma] [dict get $figures stack_ma] $table [dict get $figures copy_ma] [dict get $figures idd_ma]]
+        if {$case eq "ss"} {
+            set short [gain::headroom $figures]
+        }
+    }
+    puts "the tables hold no corner of the crossings, so the copy's table current is given at tt, ss and ff"
+    if {[llength $short]} {
+        error "VDS over VDSAT is under 50 mV at ss for [join $short {, }]"
+    }
+    puts "every stacked device keeps 50 mV over VDSAT at ss"
+    puts ""
+}
+
+# least K and the span below 1 at every corner and crossing
+proc okanotch::Stability {cell folder} {
+    puts [format "%-8s %8s %8s  %s" case "least K" GHz "K below 1"]
+    foreach case [concat {tt ss ff} [dict keys $cancel::crossings]] {
+        set found [gain::stable [gain::Stability $cell $case [file join $folder $case]]]
+        set span [dict get $found span]
+        puts [format "%-8s %8.3f %8.2f  %s" $case [dict get $found least] [expr {[dict get $found frequency]/1e9}] \
+            [expr {[llength $span] ? [format "%.2f to %.2f GHz" [expr {[lindex $span 0]/1e9}] [expr {[lindex $span 1]/1e9}]] : "nowhere from 0.1 to 20 GHz"}]]
+    }
+    puts ""
 }
 
 # the sized trap's figures at every corner, crossing and sample
-proc okanotch::Trap {name trapped limit} {
+proc okanotch::Trap {name trapped limit folder} {
     set sizes [dict get $trapped sizes]
     set corners {tt ss ff}
     set crossings [dict keys $cancel::crossings]
     set cases [concat $corners $crossings]
     trap::complete [dict get $trapped rows] $cases "trap branch"
     trap::complete [dict get $trapped crossings] $crossings "sp bench"
-    puts "the 5.6 GHz trap as a source follower at the buffer's drain, [file join build study ${name}_trap uwb_lna.spice]"
+    puts "the 5.6 GHz trap as a source follower at the buffer's drain, [file join {*}[lrange [file split $folder] end-3 end] uwb_lna.spice]"
 
     # the constant-gm reference
     set ratio [trap::ratio $sizes]
@@ -513,7 +656,7 @@ proc okanotch::Trap {name trapped limit} {
     puts ""
 
     # the block at the crossings
-    puts [format "%-26s %10s %10s %10s %10s" figure {*}$crossings]
+    puts [format "%-26s" figure][join [lmap case $crossings {format " %10s" $case}] ""]
     foreach {label figure format} {
         "S11 low band worst/dB" s11_low_max_db %10.2f
         "S11 high band worst/dB" s11_high_max_db %10.2f
@@ -542,14 +685,15 @@ proc okanotch::Trap {name trapped limit} {
     }
     puts ""
 
-    # skirt beside the one-trap expression
-    puts [format "%-8s %8s %8s %14s %14s %14s %14s" case node/ohm a "4.75 ngspice" "4.75 formula" "6.1 ngspice" "6.1 formula"]
+    # skirt beside the one-trap and reactance expressions
+    puts [format "%-8s %8s %8s %22s %22s" case node/ohm a "4.75 GHz skirt, dB" "6.1 GHz skirt, dB"]
     foreach corner $cases {
         set skirt [dict get $trapped skirts $corner]
-        puts [format "%-8s %8.2f %8.2f %11.2f dB %11.2f dB %11.2f dB %11.2f dB" $corner [dict get $skirt node] [dict get $skirt a] \
-            [dict get $skirt 4.75 simulated] [dict get $skirt 4.75 expression] [dict get $skirt 6.1 simulated] [dict get $skirt 6.1 expression]]
+        puts [format "%-8s %8.2f %8.2f %6.2f %6.2f %6.2f %8.2f %6.2f %6.2f" $corner [dict get $skirt node] [dict get $skirt a] \
+            [dict get $skirt 4.75 simulated] [dict get $skirt 4.75 expression] [dict get $skirt 4.75 reactance] \
+            [dict get $skirt 6.1 simulated] [dict get $skirt 6.1 expression] [dict get $skirt 6.1 reactance]]
     }
-    puts "the skirt is S21 without the trap branch less S21 with it; the formula takes the node's resistance at 5.6 GHz, the branch's effective Q and the block's notch"
+    puts "each skirt is ngspice, the one-trap expression and the reactance expression; ngspice's is S21 without the trap branch less S21 with it; the expressions take the node's resistance at 5.6 GHz, the branch's effective Q and the block's notch"
 
     # window, shares and C2 doubled
     set window [dict get $trapped window]

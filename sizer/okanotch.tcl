@@ -70,7 +70,7 @@ proc okanotch::write {path text} {
     close $channel
 }
 
-foreach part {main ngspice inductor target fastcap extract layout characterise tables benchmark notch predict study lna cancel choice trap} {
+foreach part {main ngspice inductor target fastcap extract layout characterise tables benchmark notch predict study lna cancel choice trap gain budget} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -244,9 +244,9 @@ proc okanotch::predict::saturated {table length} {
     error "gm/ID of one finger does not fall through $gmid S/A at VDS = $vds V in [dict get $table path]"
 }
 
-proc okanotch::predict::table {corner} {
+proc okanotch::predict::table {corner {device sg13_lv_nmos}} {
     variable corners
-    set name [okanotch::characterise::table_name [dict get $corners $corner set]]
+    set name [okanotch::characterise::table_name [dict get $corners $corner set] $device]
     okanotch::tables::read [file join $okanotch::root tables $name]
 }
 

@@ -141,6 +141,19 @@ proc okanotch::study::Mim {name a b geometry} {
     format "X%s %s %s cap_cmim w=%gu l=%gu" $name $a $b [dict get $geometry w] [dict get $geometry l]
 }
 
+# a MIM of several devices of the kit's largest area or less, with a count key
+proc okanotch::study::Mims {name a b geometry} {
+    set count [expr {[dict exists $geometry count] ? [dict get $geometry count] : 1}]
+    if {$count == 1} {
+        return [list [Mim $name $a $b $geometry]]
+    }
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines [Mim ${name}_$index $a $b $geometry]
+    }
+    return $lines
+}
+
 proc okanotch::study::Resistor {name a b geometry} {
     format "X%s %s %s VSS rppd w=%gu l=%gu" $name $a $b [dict get $geometry w] [dict get $geometry l]
 }
@@ -208,18 +221,29 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
     }
     dict with sizes {}
     set lines [list "* $name: [dict get $spec about], written by okanotch study (sizer/study.tcl)"]
+    set stacked [expr {[dict exists $sizes stages] && [dict get $sizes stages] eq "stacked"}]
     if {"follower" in $traps} {
-        lappend lines "* the 5.6 GHz trap in its loss-cancelled form, a source follower whose sink the constant-gm reference mirrors" \
-            [okanotch::trap::Reference $sizes]
+        lappend lines "* the 5.6 GHz trap in its loss-cancelled form, a source follower whose sink the constant-gm reference mirrors"
+    }
+    if {"follower" in $traps || $stacked} {
+        lappend lines [okanotch::trap::Reference $sizes]
     }
     lappend lines ".subckt uwb_lna RFIN RFOUT VDD VSS"
 
     # bias reference, and M2's gate divider, which the follower trap does without
-    lappend lines \
-        [Resistor Rref VDD bias [dict get $resistor Rref]] \
-        [Mos Mref bias bias VSS [dict get $device reference]] \
-        [Mim Cbias bias VSS [dict get $mim decouple]]
-    if {"follower" ni $traps} {
+    if {$stacked} {
+        lappend lines \
+            "Xreference VDD VSS trap_bias mirror constant_gm" \
+            [okanotch::trap::Pmos Mstage_copy bias mirror VDD [dict get $device stage_copy]] \
+            [Mos Mref bias bias VSS [dict get $device reference]] \
+            {*}[Mims Cbias bias VSS [dict get $mim decouple]]
+    } else {
+        lappend lines \
+            [Resistor Rref VDD bias [dict get $resistor Rref]] \
+            [Mos Mref bias bias VSS [dict get $device reference]] \
+            [Mim Cbias bias VSS [dict get $mim decouple]]
+    }
+    if {"follower" ni $traps && !$stacked} {
         lappend lines \
             [Resistor Rgate_top VDD gate2_bias [dict get $resistor Rgate_top]] \
             [Resistor Rgate_bottom gate2_bias VSS [dict get $resistor Rgate_bottom]] \
@@ -245,19 +269,35 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
         [Mos M4 Z gate4 VSS [dict get $device M4]] \
         [Mos M3 Z gate3 VSS [dict get $device M3]] \
         [Mim Cf Z feedback [dict get $mim block]] \
-        [Resistor Rf feedback Y [dict get $resistor Rf]] \
-        [Resistor RL VDD peaking [dict get $resistor RL]] \
-        [Inductor L5 peaking Z [dict get $spiral L5]]
+        [Resistor Rf feedback Y [dict get $resistor Rf]]
 
-    # series-peaked buffer
-    lappend lines \
-        [Mim Cz Z buffer_in [dict get $mim block]] \
-        [Inductor L7 buffer_in gate5 [dict get $spiral L7]] \
-        [Resistor Rbias5 bias gate5 [dict get $resistor Rbias]] \
-        [Mos M5 D5 gate5 VSS [dict get $device M5]] \
-        [Resistor RD VDD D5 [dict get $resistor RD]] \
-        [Inductor L8 D5 output [dict get $spiral L8]] \
-        [Mim Cout output RFOUT [dict get $mim block]]
+    if {$stacked} {
+
+        # The buffer sits on the pair, so both carry the pair's mirrored current. Its source S5
+        # is the pair's supply, held at AC ground by MIMs, and its gate is at VDD.
+        lappend lines \
+            [Inductor L5 S5 Z [dict get $spiral L5]] \
+            [Resistor Rz S5 Z [dict get $resistor Rz]] \
+            {*}[Mims Cstack S5 VSS [dict get $mim stack]] \
+            [Mim Cz Z gate5 [dict get $mim block]] \
+            [Resistor Rbias5 VDD gate5 [dict get $resistor Rbias]] \
+            [Mos M5 D5 gate5 S5 [dict get $device M5]] \
+            [Inductor Ld VDD D5 [dict get $spiral Ld]] \
+            [Mim Cd D5 VSS [dict get $mim Cd]] \
+            [Inductor L8 D5 output [dict get $spiral L8]] \
+            [Mim Cout output RFOUT [dict get $mim Cout]]
+    } else {
+        lappend lines \
+            [Resistor RL VDD peaking [dict get $resistor RL]] \
+            [Inductor L5 peaking Z [dict get $spiral L5]] \
+            [Mim Cz Z buffer_in [dict get $mim block]] \
+            [Inductor L7 buffer_in gate5 [dict get $spiral L7]] \
+            [Resistor Rbias5 bias gate5 [dict get $resistor Rbias]] \
+            [Mos M5 D5 gate5 VSS [dict get $device M5]] \
+            [Resistor RD VDD D5 [dict get $resistor RD]] \
+            [Inductor L8 D5 output [dict get $spiral L8]] \
+            [Mim Cout output RFOUT [dict get $mim block]]
+    }
 
     # 5.6 GHz traps
     foreach trap $traps {
@@ -289,8 +329,10 @@ proc okanotch::study::netlist {name sizes {traps ""}} {
                     [Mim C2 trap VSS [dict get $mim C2]] \
                     [Mos M2 VDD trap source2 [dict get $device M2]] \
                     [Mim Cs source2 VSS [dict get $mim Cs]] \
-                    [Mos Msink source2 trap_bias VSS [dict get $device sink]] \
-                    "Xreference VDD VSS trap_bias constant_gm"
+                    [Mos Msink source2 trap_bias VSS [dict get $device sink]]
+                if {!$stacked} {
+                    lappend lines "Xreference VDD VSS trap_bias mirror constant_gm"
+                }
             }
             gate2g4 {}
             default {

@@ -16,9 +16,7 @@ namespace eval okanotch::trap {
     }
     variable resistor {w 1 l 80}
 
-    # M2 in 10 um fingers, the MIM at its source, and the walk of the sink in copy fingers
-    variable fingers 28
-    variable source 0.5e-12
+    # the walk of the sink in copy fingers, where no estimate gives its first count
     variable walk {first 4 step 1 last 40}
 
     # effective Q at ss at which the walk stops short of the share bound
@@ -51,7 +49,7 @@ proc okanotch::trap::Pmos {name d g s device} {
 proc okanotch::trap::Reference {sizes} {
     set device [dict get $sizes device]
     set mirror [dict get $device gm_mirror]
-    join [list ".subckt constant_gm VDD VSS bias" \
+    join [list ".subckt constant_gm VDD VSS bias mirror" \
         [Pmos Mmirror mirror mirror VDD $mirror] \
         [Pmos Mmirror_out unit mirror VDD $mirror] \
         [Pmos Mmirror_copy bias mirror VDD $mirror] \
@@ -93,16 +91,12 @@ proc okanotch::trap::expected {ratio resistance slope temperature} {
 proc okanotch::trap::sizes {sizes count} {
     variable reference
     variable resistor
-    variable fingers
-    variable source
     dict for {name device} $reference {
         dict set sizes device $name $device
     }
     dict set sizes resistor gm_set $resistor
-    dict set sizes device M2 [dict create l 0.13 w [expr {10*$fingers}] ng $fingers]
     set copy [dict get $reference gm_copy]
     dict set sizes device sink [dict create l [dict get $copy l] w [expr {[dict get $copy w]*$count}] ng $count]
-    dict set sizes mim Cs [okanotch::predict::square $source]
     return $sizes
 }
 
@@ -219,15 +213,22 @@ proc okanotch::trap::samples {} {
 }
 
 # sink count of the walk: the largest within the share bound over ff and its samples, or the
-# first whose effective Q at ss reaches the aim
-proc okanotch::trap::Walk {sizes drop} {
+# first whose effective Q at ss reaches the aim. The walk rises from first, or falls from it
+# while first itself is past the bound.
+proc okanotch::trap::Walk {sizes drop {first ""}} {
     variable walk
     variable aim
-    dict with walk {}
+    set step [dict get $walk step]
+    set last [dict get $walk last]
+    if {$first eq ""} {
+        set first [dict get $walk first]
+    }
     set names [concat ss ff [samples]]
     set steps {}
     set kept [dict create]
-    for {set count $first} {$count <= $last} {incr count $step} {
+    set count $first
+    set direction 1
+    while {$count >= 1 && $count <= $last} {
         set trial [sizes $sizes $count]
         dict unset trial mim C2
         set tuned [Tune [Parameters $trial $drop] $trial]
@@ -237,12 +238,32 @@ proc okanotch::trap::Walk {sizes drop} {
         set quality [dict get [row [dict get $results ss]] q_effective]
         lappend steps [dict create count $count share [dict get $judged share] case [dict get $judged case] quality $quality]
         dict set kept $count [dict create sizes $trial judged $judged]
-        if {![dict get $judged within] || $quality >= $aim} {
+        if {$count == $first && ![dict get $judged within]} {
+            set direction -1
+        }
+        if {$direction < 0 && [dict get $judged within]} {
             break
         }
+        if {$direction > 0 && (![dict get $judged within] || $quality >= $aim)} {
+            break
+        }
+        incr count [expr {$direction*$step}]
     }
+    set steps [lsort -integer -index 1 $steps]
     set chosen [okanotch::cancel::pick $steps]
     dict create count $chosen sizes [dict get $kept $chosen sizes] judged [dict get $kept $chosen judged] steps $steps
+}
+
+# the walk's first count, from the share of the design's own sink at ff scaled to the bound,
+# less one so that the walk tries a count each side
+proc okanotch::trap::Estimate {sizes drop} {
+    set count [dict get $sizes device sink ng]
+    set results [Run ff [Parameters $sizes $drop] $sizes]
+    set share [okanotch::cancel::cancelled [dict get $results ff]]
+    if {$share <= 0} {
+        error "the design's sink of $count fingers cancels nothing at ff"
+    }
+    expr {max(1, int(floor($count*$okanotch::cancel::share/$share)) - 1)}
 }
 
 # .param values of the reference's benches, whose probe is one copy finger
@@ -339,6 +360,19 @@ proc okanotch::trap::skirt {a quality x} {
     dict create loss $loss rejection $rejection
 }
 
+# the skirt of a branch that is only its reactance x w0 L across a node of resistance Rn, in dB
+proc okanotch::trap::reactance {node x frequency inductance} {
+    foreach {name value} [list node $node x $x frequency $frequency inductance $inductance] {
+        if {![okanotch::finite $value]} {
+            error "the $name is '$value', which is not a number"
+        }
+    }
+    if {$node <= 0 || $frequency <= 0 || $inductance <= 0 || $x == 0} {
+        error "the node, the notch and L must be positive and x not zero, got $node ohm, $frequency Hz, $inductance H and x = $x"
+    }
+    expr {10*log10(1 + ($node/($x*2*acos(-1)*$frequency*$inductance))**2)}
+}
+
 # S21 of the grid at one index
 proc okanotch::trap::At {response index} {
     lindex $response $index 1
@@ -360,24 +394,23 @@ proc okanotch::trap::Capacitance {sizes corner current vds} {
 
 # the trap sized on the chosen design, judged at every corner, crossing and sample
 proc okanotch::trap::size {name sized limit folder} {
+    finish [tune $name $sized $limit $folder] $name $limit $folder
+}
+
+# the trap's sink walked and C2 centred on a design whose L2, M2 and Cs are given, and the block
+# judged at the corners and crossings with the trap and with its passive branch alone
+proc okanotch::trap::tune {name sized limit folder} {
     set sizes [dict get $sized sizes]
+    set sizes [sizes $sizes [dict get $sizes device sink ng]]
     set corners {tt ss ff}
     set crossings [dict keys $okanotch::cancel::crossings]
 
     # the buffer's drop at tt, which the follower bench holds at every case
-    set passive [okanotch::study::netlist $name $sizes]
-    set drop [expr {1.2 - [dict get [okanotch::study::Operating $passive tt {D5}] D5]}]
-
-    # reference and its start-up
-    set base [sizes $sizes 1]
-    set reference [Bias $base [concat $corners $crossings]]
-    set failures [started $reference]
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
+    set operating [okanotch::study::Operating [okanotch::study::netlist $name $sizes {gate2g4 follower}] tt {D5}]
+    set drop [expr {max(0.0, 1.2 - [dict get $operating D5])}]
 
     # sink walk
-    set walked [Walk $sizes $drop]
+    set walked [Walk $sizes $drop [Estimate $sizes $drop]]
     set sizes [dict get $walked sizes]
 
     # window of the one-resonator model at ss, on the block without the trap
@@ -426,17 +459,6 @@ proc okanotch::trap::size {name sized limit folder} {
     set summary [okanotch::cancel::summary $sampled {r_passive_ohm r_trap_ohm share q_effective i_bias_ua}]
     set judged [okanotch::cancel::judge [dict filter $results script {case figures} {expr {$case in [concat ff [samples]]}}]]
 
-    # the rppd-referenced sink beside it at ss and ff
-    set length [Rppd $sizes $drop [dict get $results tt i_bias_ua]]
-    set compared [Run $corners [Parameters $sizes $drop 0 $length] $sizes]
-    set spread [dict create]
-    foreach kind {constant rppd} source [list $results $compared] {
-        foreach corner $corners {
-            dict set spread $kind $corner [row [dict get $source $corner]]
-        }
-    }
-    dict set spread length $length
-
     # the whole block at tt, ss and ff, and on the sp bench at the crossings
     set sizedTrap [dict replace $sized sizes $sizes]
     set block [okanotch::study::simulate $name $sizedTrap $folder {gate2g4 follower}]
@@ -447,6 +469,21 @@ proc okanotch::trap::size {name sized limit folder} {
             [file join $folder sp_$case]]
     }
     complete $crossed $crossings "sp bench"
+
+    # the passive branch alone, its sink's gate at VSS
+    set alone [file join $folder passive]
+    file mkdir $alone
+    set aloneCell [file join $alone uwb_lna.spice]
+    set count [regsub -line {^(XMsink \S+) trap_bias } [okanotch::read $cell] {\1 VSS } text]
+    if {$count != 1} {
+        error "the trap's netlist has no sink to switch off"
+    }
+    okanotch::write $aloneCell $text
+    set passive [dict create]
+    foreach corner $corners {
+        dict set passive $corner [dict get [okanotch::lna::run [file join $okanotch::root benches uwb_lna_sp.spice] $aloneCell $corner \
+            [file join $alone sp_$corner]] rejection_5g6_db]
+    }
 
     # skirt at every corner and crossing: the block with the trap branch taken out, and the node it would load
     set trapped [okanotch::read $cell]
@@ -459,9 +496,7 @@ proc okanotch::trap::size {name sized limit folder} {
     foreach corner [concat $corners $crossings] {
         lassign [okanotch::choice::Response $bare $corner "" ""] without
         lassign [okanotch::choice::Response $trapped $corner 4.5e9 6.8e9] with high
-        if {$corner in $corners} {
-            dict set offsets $corner [expr {[dict get $high frequency]/5.6e9 - 1}]
-        }
+        dict set offsets $corner [expr {[dict get $high frequency]/5.6e9 - 1}]
         dict set minima $corner [dict get $high frequency]
         set node [okanotch::choice::Node $bare D5 $corner]
         dict set nodes $corner $node
@@ -473,7 +508,8 @@ proc okanotch::trap::size {name sized limit folder} {
             set notch [dict get $high frequency]
             set x [expr {$edge*1e9/$notch - $notch/($edge*1e9)}]
             dict set skirts $corner $edge [dict create simulated [expr {[At $without $index] - [At $with $index]}] \
-                expression [dict get [skirt $a [dict get $row q_effective] $x] loss]]
+                expression [dict get [skirt $a [dict get $row q_effective] $x] loss] \
+                reactance [reactance $resistance $x $notch [expr {[dict get $results $corner l_trap_nh]*1e-9}]]]
         }
         dict set skirts $corner a $a
         dict set skirts $corner node $resistance
@@ -494,12 +530,49 @@ proc okanotch::trap::size {name sized limit folder} {
         dict set capacitances $corner $capacitance
         dict set shares $corner [expr {[dict get $capacitance mim]/[dict get $capacitance total]}]
     }
+    # The MIM spread of a crossing is that of the corner with its passive corner, ss_bcs as ff
+    # and ff_wcs as ss. The lower bound is the fault's, which signoff judges at the corners.
     set spreads [dict create]
     foreach corner {ss ff} {
         dict set spreads $corner [expr {[dict get $capacitances $corner mim]/[dict get $capacitances tt mim] - 1}]
     }
-    set lower [okanotch::choice::lower $offsets [dict get $window low]]
+    dict set spreads ss_bcs [dict get $spreads ff]
+    dict set spreads ff_wcs [dict get $spreads ss]
+    set lower [okanotch::choice::lower [dict filter $offsets key {*}$corners] [dict get $window low]]
     set upper [okanotch::choice::upper $offsets [dict get $shares tt] $spreads [dict get $window low] [dict get $window high]]
+
+    dict create sizes $sizes sized $sizedTrap drop $drop walk $walked results $results rows $rows \
+        summary $summary judged $judged block $block crossings $crossed passive $passive skirts $skirts offsets $offsets \
+        minima $minima window $window capacitances $capacitances shares $shares spreads $spreads lower $lower \
+        upper $upper centring $centring
+}
+
+# the tuned trap's reference, its rppd-referenced comparison, C2 doubled and the predicted notch
+proc okanotch::trap::finish {tuned name limit folder} {
+    set corners {tt ss ff}
+    set crossings [dict keys $okanotch::cancel::crossings]
+    set sizes [dict get $tuned sizes]
+    set drop [dict get $tuned drop]
+    set results [dict get $tuned results]
+    set capacitances [dict get $tuned capacitances]
+
+    # reference and its start-up
+    set reference [Bias $sizes [concat $corners $crossings]]
+    set failures [started $reference]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+
+    # the rppd-referenced sink beside it at ss and ff
+    set length [Rppd $sizes $drop [dict get $results tt i_bias_ua]]
+    set compared [Run $corners [Parameters $sizes $drop 0 $length] $sizes]
+    set spread [dict create]
+    foreach kind {constant rppd} source [list $results $compared] {
+        foreach corner $corners {
+            dict set spread $kind $corner [row [dict get $source $corner]]
+        }
+    }
+    dict set spread length $length
 
     # C2 doubled on the design as sized, at every corner and crossing
     set doubled $sizes
@@ -523,8 +596,5 @@ proc okanotch::trap::size {name sized limit folder} {
         dict set predicted $corner [okanotch::predict::notch $response [dict get $capacitances $corner total] 5.6e9]
     }
 
-    dict create sizes $sizes sized $sizedTrap drop $drop reference $reference walk $walked results $results rows $rows \
-        summary $summary judged $judged spread $spread block $block crossings $crossed skirts $skirts offsets $offsets \
-        minima $minima window $window capacitances $capacitances shares $shares spreads $spreads lower $lower \
-        upper $upper doubled $doubledRejection predicted $predicted centring $centring
+    dict merge $tuned [dict create reference $reference spread $spread doubled $doubledRejection predicted $predicted]
 }

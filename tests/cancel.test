@@ -113,7 +113,7 @@ test cancel-summary-alike {samples that are all alike fail} -body {
 
 test cancel-case-unknown {an unknown crossing fails} -body {
     okanotch::cancel::case ff_cold
-} -returnCodes error -result {unknown case 'ff_cold': the cases are tt, ss, ff, ss_cold, ff_hot, ss_bcs, ff_wcs, and sample1 to sample30 at tt or with a corner in front, such as ff_sample1}
+} -returnCodes error -result {unknown case 'ff_cold': the cases are tt, ss, ff, ss_cold, ff_hot, ss_bcs, ff_wcs, ff_top, and sample1 to sample30 at tt or with a corner in front, such as ff_sample1}
 
 test cancel-case-sample-past {sample 31 lies past the samples} -body {
     okanotch::cancel::case sample31
@@ -123,9 +123,9 @@ test cancel-case-sample-zero {there is no sample 0} -body {
     okanotch::cancel::case sample0
 } -returnCodes error -match glob -result {unknown case 'sample0'*}
 
-test cancel-cases-count {three corners, four crossings and thirty samples} -body {
+test cancel-cases-count {three corners, five crossings and thirty samples} -body {
     llength [okanotch::cancel::cases]
-} -result 37
+} -result 38
 
 test cancel-header-crossing {the hot fast crossing takes ff, bcs, 85 C and 1.14 V} -body {
     set lines [split [okanotch::cancel::Header title ff_hot {}] \n]

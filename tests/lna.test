@@ -386,7 +386,7 @@ test lna-run-missing-figure {a bench that does not print k_min fails} -body {
 
 test lna-run-unknown-corner {a corner other than tt, ss and ff fails} -body {
     okanotch::lna::run [file join $root benches uwb_lna_sp.spice] [file join $cases pad.spice] sf [file join $work sf]
-} -returnCodes error -result {unknown corner 'sf': the corners are tt, ss, ff and the crossings ss_cold, ff_hot, ss_bcs, ff_wcs}
+} -returnCodes error -result {unknown corner 'sf': the corners are tt, ss, ff and the crossings ss_cold, ff_hot, ss_bcs, ff_wcs, ff_top}
 
 test lna-run-unknown-bench {a bench named neither sp nor noise fails} -body {
     okanotch::lna::run [file join $cases uwb_lna_ac.spice] [file join $cases pad.spice] tt [file join $work ac]
