@@ -224,12 +224,12 @@ The review of the change that let the sizer choose L2 with the gain stages (the 
      - The depth called spare is spare only at the corners. At the crossings the notch sits near the window's edges, so rejection_5g6 falls to about 9 dB at ff_wcs and ss_bcs, and the upper MIM-share bound was derived at ff only.
      - breaks rejection_5g6 at a crossing
      - The sizer centres C2 again over the corners and crossings for every L2 it tries, judges rejection_5g6 with 1 dB to spare at every corner and crossing, and derives the upper MIM-share bound at ss_bcs and ff_wcs as well as at ff.
-     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain, section Choice of L2). No L2 of the ladder keeps 1 dB to spare at every crossing. The chosen 2.8 nH spiral gives 8.36 dB at ff_wcs, which meets the row and misses the aim, and stays listed under okanotch:crossings. tests/choice.test (choice-upper-*), tests/gain.test (gain-limits-*).
+     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain, section The choice of L2). No L2 of the ladder keeps 1 dB to spare at every crossing. The chosen 2.8 nH spiral gives 8.36 dB at ff_wcs, which meets the row and misses the aim, and stays listed under okanotch:crossings. tests/choice.test (choice-upper-*), tests/gain.test (gain-limits-*).
    * - H2
      - A larger L2 costs S11 of the high band at ff and ff_wcs, which already had little margin.
      - breaks s11_high_band
      - s11_high_band at ff and ff_wcs is a limit of the L2 choice and is printed for each L2.
-     - ``okanotch size uwb_lna``: −9.33 to −9.25 dB at ff and −8.95 to −8.87 dB at ff_wcs over the four spirals (doc Gain, section Choice of L2). tests/gain.test (gain-limits-s11).
+     - ``okanotch size uwb_lna``: −9.33 to −9.25 dB at ff and −8.95 to −8.87 dB at ff_wcs over the four spirals (doc Gain, section The choice of L2). tests/gain.test (gain-limits-s11).
    * - H3
      - The cancellation compresses under a strong 5.6 GHz interferer, because M2's gate sees the branch's Q-magnified voltage.
      - weakens rejection_5g6 at large signal

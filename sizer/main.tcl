@@ -468,7 +468,7 @@ proc okanotch::Gain {searched} {
         append line " $lever $value,"
     }
     puts [string trimright $line ,]
-    puts "the levers are the stage copy in 4/1 um fingers, Rf and Rz in ohms, M3, M4 and M5 in 10 um fingers, L8 in nH, Cout and Cd in farads, and the Z and D5 chokes' outer diameters in um"
+    puts "the levers are the stage copy in 4/1 um fingers, Rf and Rz in ohms, M3, M4 and M5 in 10 um fingers, L8 in nH, Cout and Cd in farads, and the Z and D5 chokes' inner diameters d in um"
     puts ""
 }
 
