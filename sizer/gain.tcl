@@ -73,7 +73,8 @@ namespace eval okanotch::gain {
     # passes of the search, each trying one step either way on every lever
     variable passes 12
 
-    # a step is taken only when it raises the least margin by this much, in the aims' units
+    # a step is taken only when it raises a margin by this much, in the aims' units, with every
+    # smaller margin held within it
     variable gainStep 0.01
 }
 
@@ -125,7 +126,7 @@ proc okanotch::gain::Mim {capacitance} {
     return $geometry
 }
 
-# the kit's largest MIM device is 5625 um² (rule MIM.g); a larger capacitance is several devices
+# area of a MIM, at most the kit's largest device of 5625 um² (rule MIM.g)
 proc okanotch::gain::bounded {geometry} {
     foreach key {w l} {
         if {![dict exists $geometry $key] || ![okanotch::finite [dict get $geometry $key]] || [dict get $geometry $key] <= 0} {
@@ -155,12 +156,15 @@ proc okanotch::gain::Cases {} {
 }
 
 # figures of several netlists at every case of a trial, pooled
-proc okanotch::gain::Evaluate {cells folder} {
+proc okanotch::gain::Evaluate {cells folder {runs ""}} {
+    if {$runs eq ""} {
+        set runs [Cases]
+    }
     set decks {}
     set folders {}
     set index 0
     foreach cell $cells {
-        foreach run [Cases] {
+        foreach run $runs {
             lassign $run kind corner
             lappend decks [okanotch::lna::deck [file join $okanotch::root benches uwb_lna_$kind.spice] $cell $corner]
             lappend folders [file join $folder trial$index ${kind}_$corner]
@@ -172,7 +176,7 @@ proc okanotch::gain::Evaluate {cells folder} {
     set index 0
     foreach cell $cells {
         set figures [dict create]
-        foreach run [Cases] {
+        foreach run $runs {
             lassign $run kind corner
             set log [okanotch::read [file join $folder trial$index ${kind}_$corner deck.log]]
             set names [dict get $okanotch::lna::figures $kind]
@@ -245,18 +249,28 @@ proc okanotch::gain::Neighbours {point} {
     return $found
 }
 
-# Best-neighbour climb of the least margin, bounded by the passes: every pass runs one step
-# either way on every lever and takes the best step if it raises the least margin.
-proc okanotch::gain::search {name sized folder} {
+# Best-neighbour climb, bounded by the passes: every pass runs one step either way on every lever
+# and takes the best step if it raises the margins, compared from the least upwards. A search
+# that starts again from a point keeps the trap of the sizes it is given.
+proc okanotch::gain::search {name sized folder {point ""} {aims ""}} {
     variable start
     variable passes
     variable gainStep
-    set base [Trap [dict get $sized sizes]]
-    set point $start
+    if {$aims eq ""} {
+        set aims $okanotch::gain::aims
+    }
+
+    # the start's trap, or the trap that the sizes already hold when the search starts again
+    if {$point eq ""} {
+        set base [Trap [dict get $sized sizes]]
+        set point $start
+    } else {
+        set base [dict get $sized sizes]
+    }
     set cell [Cell $name [Apply $base $point] [file join $folder start]]
     set figures [lindex [Evaluate [list $cell] [file join $folder start]] 0]
-    set best [least [margins $figures]]
-    set path [list [dict create pass 0 lever start value "" least $best]]
+    set margins [margins $figures $aims]
+    set path [list [dict create pass 0 lever start value "" least [least $margins]]]
     set runs [llength [Cases]]
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set steps [Neighbours $point]
@@ -270,20 +284,45 @@ proc okanotch::gain::search {name sized folder} {
         incr runs [expr {[llength $cells]*[llength [Cases]]}]
         set chosen ""
         foreach step $steps result $results {
-            set found [least [margins $result]]
-            if {[lindex $found 2] > [lindex $best 2] + $gainStep && ($chosen eq "" || [lindex $found 2] > [lindex $chosen 1 2])} {
+            set found [margins $result $aims]
+            if {[better $found $margins $gainStep] && ($chosen eq "" || [better $found [lindex $chosen 1] $gainStep])} {
                 set chosen [list $step $found $result]
             }
         }
         if {$chosen eq ""} {
             break
         }
-        lassign $chosen step best figures
+        lassign $chosen step margins figures
         set point [lindex $step 2]
-        lappend path [dict create pass $pass lever [lindex $step 0] value [lindex $step 1] least $best]
+        lappend path [dict create pass $pass lever [lindex $step 0] value [lindex $step 1] least [least $margins]]
     }
     set sizes [Apply $base $point]
-    dict create point $point sizes $sizes figures $figures least $best path $path runs $runs
+    dict create point $point sizes $sizes figures $figures least [least $margins] path $path runs $runs
+}
+
+# 1 when the first margins beat the second, both ordered from the least: the first pair that
+# differs by more than the step decides
+proc okanotch::gain::better {first second step} {
+    if {[llength $first] != [llength $second]} {
+        error "margins of unequal counts, [llength $first] and [llength $second]"
+    }
+    foreach a [lsort -real [lmap margin $first {lindex $margin 2}]] b [lsort -real [lmap margin $second {lindex $margin 2}]] {
+        if {$a > $b + $step} {
+            return 1
+        }
+        if {$a < $b - $step} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# the aims with the row of rejection_5g6 at every crossing, once the trap is chosen
+proc okanotch::gain::crossed {aims} {
+    foreach case [dict keys $okanotch::cancel::crossings] {
+        lappend aims $case rejection_5g6_db min [Row rejection_5g6 min]
+    }
+    return $aims
 }
 
 # a candidate's netlist written to its folder
@@ -292,12 +331,6 @@ proc okanotch::gain::Cell {name sizes folder} {
     set cell [file join $folder uwb_lna.spice]
     okanotch::write $cell [okanotch::study::netlist $name $sizes {gate2g4 follower}]\n
     return $cell
-}
-
-# the buffer's drop at tt, which the follower bench holds at every case
-proc okanotch::gain::Drop {name sizes} {
-    set operating [okanotch::study::Operating [okanotch::study::netlist $name $sizes {gate2g4 follower}] tt {D5}]
-    expr {max(0.0, 1.2 - [dict get $operating D5])}
 }
 
 # One L2 of the choice: M2 and Cs scaled from the start's with Ceq2, M2's fingers set once for
@@ -313,7 +346,7 @@ proc okanotch::gain::Candidate {name sizes inductance limit folder} {
     set sizes [okanotch::trap::sizes $sizes [dict get $sizes device sink ng]]
 
     # M2's fingers for the MIM share at tt
-    set drop [Drop $name $sizes]
+    set drop [okanotch::trap::Drop $name $sizes]
     dict unset sizes mim C2
     dict set sizes mim C2 [dict get [okanotch::trap::Tune [okanotch::trap::Parameters $sizes $drop] $sizes] mim]
     set figures [dict get [okanotch::trap::Run tt [okanotch::trap::Parameters $sizes $drop] $sizes] tt]
@@ -414,9 +447,7 @@ proc okanotch::gain::lift {figures} {
     expr {[dict get $figures s21_6g1_db] - $others}
 }
 
-# every L2 of the ladder tuned and judged, and the chosen one: the smallest within the limits
-# that lifts 6.1 GHz at ss to the band's other limiting edge, else the one within the limits
-# with the most lift, else the one that misses fewest limits
+# every L2 of the ladder tuned and judged, and the chosen one
 proc okanotch::gain::choose {name sized limit folder} {
     variable inductors
     set s11 [Row s11_high_band max]
@@ -433,34 +464,13 @@ proc okanotch::gain::choose {name sized limit folder} {
         dict set candidate judged $judged
         dict set candidate missed [limits $judged $limit $s11]
         dict set candidate lift [lift [dict get $candidate tuned block corners ss sp]]
+        dict set candidate rows [Rows [dict get $candidate tuned]]
         lappend candidates $candidate
     }
-    set chosen ""
-    foreach candidate $candidates {
-        if {[dict exists $candidate failed] || [llength [dict get $candidate missed]]} {
-            continue
-        }
-        if {[dict get $candidate lift] >= 0} {
-            set chosen $candidate
-            break
-        }
-        if {$chosen eq "" || [dict get $candidate lift] > [dict get $chosen lift]} {
-            set chosen $candidate
-        }
-    }
-    if {$chosen eq ""} {
-        foreach candidate $candidates {
-            if {[dict exists $candidate failed]} {
-                continue
-            }
-            if {$chosen eq "" || [llength [dict get $candidate missed]] < [llength [dict get $chosen missed]]} {
-                set chosen $candidate
-            }
-        }
-    }
-    if {$chosen eq ""} {
+    if {![llength [lmap candidate $candidates {expr {[dict exists $candidate failed] ? [continue] : 1}}]]} {
         error "no L2 of [join $inductors {, }] nH gives a spiral to judge"
     }
+    set chosen [pick $candidates]
     dict create candidates $candidates chosen $chosen
 }
 
@@ -646,4 +656,60 @@ proc okanotch::gain::headroom {figures {limit 0.05}} {
         }
     }
     return $short
+}
+
+# The chosen L2: among the candidates within every limit, the smallest that lifts 6.1 GHz at ss
+# to the band's other limiting edge, else the one with the most lift. Where none is within every
+# limit, the same among those whose block meets every row at every corner and crossing, and
+# where none does, the one that misses fewest limits, the first of equal ones.
+proc okanotch::gain::pick {candidates} {
+    set judged [lmap candidate $candidates {expr {[dict exists $candidate failed] ? [continue] : $candidate}}]
+    if {![llength $judged]} {
+        error "no L2 to choose from"
+    }
+    foreach rule {limits rows} {
+        set chosen ""
+        foreach candidate $judged {
+            foreach key {missed lift rows} {
+                if {![dict exists $candidate $key]} {
+                    error "the L2 of [dict get $candidate inductance] nH holds no $key"
+                }
+            }
+            if {($rule eq "limits" && [llength [dict get $candidate missed]]) || ($rule eq "rows" && [dict get $candidate rows] < 0)} {
+                continue
+            }
+            if {[dict get $candidate lift] >= 0} {
+                return $candidate
+            }
+            if {$chosen eq "" || [dict get $candidate lift] > [dict get $chosen lift]} {
+                set chosen $candidate
+            }
+        }
+        if {$chosen ne ""} {
+            return $chosen
+        }
+    }
+    set chosen [lindex $judged 0]
+    foreach candidate [lrange $judged 1 end] {
+        if {[llength [dict get $candidate missed]] < [llength [dict get $chosen missed]]} {
+            set chosen $candidate
+        }
+    }
+    return $chosen
+}
+
+# the least margin of a tuned block to the rows on S21, S11 and rejection_5g6 at every corner and crossing
+proc okanotch::gain::Rows {tuned} {
+    set figures [dict create]
+    set aims {}
+    foreach case [concat {tt ss ff} [dict keys $okanotch::cancel::crossings]] {
+        dict set figures $case sp [expr {$case in {tt ss ff} ? [dict get $tuned block corners $case sp] : [dict get $tuned crossings $case]}]
+        foreach {figure row sense} {
+            s21_low_min_db s21_low_band min s21_high_min_db s21_high_band min s11_low_max_db s11_low_band max
+            s11_high_max_db s11_high_band max rejection_5g6_db rejection_5g6 min
+        } {
+            lappend aims $case $figure $sense [Row $row $sense]
+        }
+    }
+    lindex [least [margins $figures $aims]] 2
 }

@@ -432,14 +432,20 @@ proc okanotch::command_size {args} {
     # the gain stages stacked on the front end, searched from the plan's probe point
     set folder [file join $okanotch::root build gain]
     set searched [gain::search $name [dict get $result sized] [file join $folder search]]
-    Gain $searched
+    Gain $searched "from the plan's probe point"
 
-    # L2 chosen with the stages, and the loss-cancelled trap finished on it
+    # L2 chosen with the stages
     set choice [gain::choose $name [dict create sizes [dict get $searched sizes]] $limit [file join $folder inductors]]
     Inductors $choice $limit
+
+    # the stages searched again with the chosen trap, and the trap tuned again on them
     set chosen [dict get $choice chosen]
-    set trapFolder [file join $folder inductors l2_[dict get $chosen inductance]]
-    set trapped [trap::finish [dict get $chosen tuned] $name $limit $trapFolder]
+    set again [gain::search $name [dict create sizes [dict get $chosen tuned sizes]] [file join $folder again] \
+        [dict get $searched point] [gain::crossed $gain::aims]]
+    Gain $again "again from that point with the chosen L2's trap"
+    set trapFolder [file join $folder trap]
+    set tuned [trap::tune $name [dict create sizes [dict get $again sizes]] $limit $trapFolder]
+    set trapped [trap::finish $tuned $name $limit $trapFolder]
     Trap $name $trapped $limit $trapFolder
 
     # budgets, bias and stability of the sized block
@@ -455,9 +461,9 @@ proc okanotch::command_size {args} {
 }
 
 # the search's path and the point it found
-proc okanotch::Gain {searched} {
+proc okanotch::Gain {searched start} {
     puts "gain stages: the buffer stacked on the pair, both fed from a copy of the constant-gm reference's mirror"
-    puts "search from the plan's probe point, best step of every lever either way per pass, at most $gain::passes passes, [dict get $searched runs] runs"
+    puts "search $start, best step of every lever either way per pass with the margins compared from the least upwards, at most $gain::passes passes, [dict get $searched runs] runs"
     puts [format "%-5s %-8s %10s  %s" pass lever value "least margin"]
     foreach step [dict get $searched path] {
         lassign [dict get $step least] corner figure margin
@@ -498,13 +504,16 @@ proc okanotch::Inductors {choice limit} {
             [dict get $passive tt] [dict get $passive ss] [dict get $passive ff] [expr {$meets ? "meets the row" : "misses the row"}]]
         set missed [dict get $candidate missed]
         puts "      limits missed: [expr {[llength $missed] ? [join $missed {; }] : "none"}]"
+        puts [format "      least margin to the rows on S21, S11 and rejection_5g6 at every corner and crossing: %+.2f dB" [dict get $candidate rows]]
     }
     puts "skirts are ngspice / the reactance expression 10 log10(1 + (Rn/(x w0 L2))^2); lift is S21 at 6.1 GHz at ss less the least of 3.1, 4.75 and 10.6 GHz"
     set chosen [dict get $choice chosen]
-    if {[llength [dict get $chosen missed]]} {
-        puts "no L2 meets every limit of the choice; chosen: [dict get $chosen inductance] nH, which misses the fewest"
+    if {![llength [dict get $chosen missed]]} {
+        puts "chosen: [dict get $chosen inductance] nH, within every limit"
+    } elseif {[dict get $chosen rows] >= 0} {
+        puts "no L2 meets every limit of the choice; chosen: [dict get $chosen inductance] nH, whose block meets every row at every corner and crossing"
     } else {
-        puts "chosen: [dict get $chosen inductance] nH"
+        puts "no L2 meets every limit of the choice or every row; chosen: [dict get $chosen inductance] nH, which misses the fewest limits"
     }
     puts ""
 }
@@ -586,7 +595,7 @@ proc okanotch::Trap {name trapped limit folder} {
     set cases [concat $corners $crossings]
     trap::complete [dict get $trapped rows] $cases "trap branch"
     trap::complete [dict get $trapped crossings] $crossings "sp bench"
-    puts "the 5.6 GHz trap as a source follower at the buffer's drain, [file join {*}[lrange [file split $folder] end-3 end] uwb_lna.spice]"
+    puts "the 5.6 GHz trap as a source follower at the buffer's drain, [string range [file join $folder uwb_lna.spice] [string length $okanotch::root]+1 end]"
 
     # the constant-gm reference
     set ratio [trap::ratio $sizes]
@@ -662,6 +671,8 @@ proc okanotch::Trap {name trapped limit folder} {
         "S11 high band worst/dB" s11_high_max_db %10.2f
         "S21 low band least/dB" s21_low_min_db %10.2f
         "S21 high band least/dB" s21_high_min_db %10.2f
+        "NF low band worst/dB" nf_low_max_db %10.2f
+        "NF high band worst/dB" nf_high_max_db %10.2f
         "rejection_5g6/dB" rejection_5g6_db %10.2f
         "rejection_2g4/dB" rejection_2g4_db %10.2f
         "supply current/mA" idd_ma %10.2f
@@ -679,7 +690,7 @@ proc okanotch::Trap {name trapped limit folder} {
     }
     puts $line
     foreach case $crossings {
-        set judged [study::misses [dict get $trapped crossings $case] [study::limits] {sp}]
+        set judged [study::misses [dict get $trapped crossings $case] [study::limits] {sp noise}]
         set missed [dict get $judged missed]
         puts "misses at $case: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
     }
@@ -702,8 +713,13 @@ proc okanotch::Trap {name trapped limit folder} {
         [expr {100*[dict get $window centre]}]]
     set centring [dict get $trapped centring]
     set resonances [dict values [dict get $centring resonances]]
-    puts [format "C2 tunes the branch at tt to %+.2f%% from 5.6 GHz, the centre of the window for the corners' and crossings' spread of %+.2f%% to %+.2f%% about tt" \
-        [expr {100*[dict get $centring target]}] [expr {100*[tcl::mathfunc::min {*}$resonances]}] [expr {100*[tcl::mathfunc::max {*}$resonances]}]]
+    puts [format "the centre of the window for the corners' and crossings' spread of %+.2f%% to %+.2f%% about tt puts the branch at tt %+.2f%% from 5.6 GHz" \
+        [expr {100*[tcl::mathfunc::min {*}$resonances]}] [expr {100*[tcl::mathfunc::max {*}$resonances]}] [expr {100*[dict get $centring target]}]]
+    set balance [dict get $centring balance]
+    puts "least margin of the block to the aims on S21, S11 and rejection_5g6 against the branch's tt offset: [join [lmap trial [dict get $balance tried] {
+        format "%+.2f%% %+.2f (%s at %s)" [expr {100*[dict get $trial offset]}] [dict get $trial least] [dict get $trial figure] [dict get $trial case]}] {, }]"
+    puts [format "C2 tunes the branch at tt to %+.2f%% from 5.6 GHz, the best of those, with %+.2f for %s at %s" \
+        [expr {100*[dict get $balance offset]}] [dict get $balance least] [dict get $balance figure] [dict get $balance case]]
     puts [format "%-8s %12s %9s %10s %12s %9s %18s" case notch/GHz offset "MIM share" predicted miss "rejection, C2 x2"]
     set judged {}
     foreach corner $corners {
@@ -753,6 +769,8 @@ proc okanotch::Figures {name result rows} {
         "S11 high band worst/dB" sp s11_high_max_db %10.2f
         "S21 low band least/dB" sp s21_low_min_db %10.2f
         "S21 high band least/dB" sp s21_high_min_db %10.2f
+        "NF low band worst/dB" noise nf_low_max_db %10.2f
+        "NF high band worst/dB" noise nf_high_max_db %10.2f
         "NF 3.1 GHz/dB" noise nf_3g1_db %10.2f
         "NF 4.75 GHz/dB" noise nf_4g75_db %10.2f
         "NF 6.1 GHz/dB" noise nf_6g1_db %10.2f

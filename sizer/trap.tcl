@@ -32,6 +32,10 @@ namespace eval okanotch::trap {
     # length gives the same sink current at tt, searched by the secant on 1/I.
     variable rppd {w 1 diode 10 lengths {20 40} grid 0.01 tolerance 0.005 rounds 8}
 
+    # half-width of the balance's search about the centred target, and its rounds, each one
+    # block run at every corner and crossing after the start's
+    variable balance {width 0.01 rounds 6}
+
     # band-edge samples of the choice's grid, and the frequency at which the effective Q is taken
     variable edges {4.75 165 6.1 300}
     variable centre 5.6e9
@@ -392,9 +396,91 @@ proc okanotch::trap::Capacitance {sizes corner current vds} {
     dict create mim $c2 device $devices total [expr {$c2 + $devices}] cgs $cgs cgd $cgd cgb $cgb cs $cs
 }
 
-# the trap sized on the chosen design, judged at every corner, crossing and sample
-proc okanotch::trap::size {name sized limit folder} {
-    finish [tune $name $sized $limit $folder] $name $limit $folder
+# The block's least margin to the gain stages' aims on S21, S11 and rejection_5g6, and to the row
+# of rejection_5g6 at the crossings, with C2 tuning the branch to an offset from 5.6 GHz at tt.
+# The aims that C2 hardly moves, the supply, K and NF, are left out, so that none of them sets a
+# floor under which the search cannot tell two offsets apart.
+proc okanotch::trap::Margin {name sizes drop folder offset} {
+    set untuned $sizes
+    dict unset untuned mim C2
+    set tuning [Parameters $untuned $drop]
+    dict set tuning notch [expr {5.6e9*(1 + $offset)}]
+    dict set sizes mim C2 [dict get [Tune $tuning $sizes] mim]
+    set folder [file join $folder [format %+.5f $offset]]
+    set cell [okanotch::gain::Cell $name $sizes $folder]
+    set figures [lindex [okanotch::gain::Evaluate [list $cell] $folder] 0]
+    set aims {}
+    foreach {case figure sense bound} $okanotch::gain::aims {
+        if {$figure in {s21_low_min_db s21_high_min_db s11_low_max_db s11_high_max_db rejection_5g6_db}} {
+            lappend aims $case $figure $sense $bound
+        }
+    }
+    set aims [okanotch::gain::crossed $aims]
+    lassign [okanotch::gain::least [okanotch::gain::margins $figures $aims]] worst figure least
+    dict create least $least case $worst figure $figure sizes $sizes
+}
+
+# Golden-section search for the greatest value of a command about a start, bounded by its
+# rounds: the start, then two points of the bracket, then one point a round. Each trial is the
+# command's dict with its offset, and the best is the first of the greatest.
+proc okanotch::trap::golden {command start width rounds} {
+    if {$rounds < 2} {
+        error "a golden-section search needs 2 rounds or more, got $rounds"
+    }
+    set trial {{command offset} {
+        set found [{*}$command $offset]
+        if {![dict exists $found least] || ![okanotch::finite [dict get $found least]]} {
+            error "the trial at [format %+.5f $offset] gives no number least"
+        }
+        dict set found offset $offset
+    }}
+    set ratio [expr {(sqrt(5) - 1)/2}]
+    set low [expr {$start - $width}]
+    set high [expr {$start + $width}]
+    set a [expr {$high - $ratio*($high - $low)}]
+    set b [expr {$low + $ratio*($high - $low)}]
+    set tried [list [apply $trial $command $start]]
+    lappend tried [set first [apply $trial $command $a]] [set second [apply $trial $command $b]]
+    for {set round 2} {$round < $rounds} {incr round} {
+        if {[dict get $first least] >= [dict get $second least]} {
+            set high $b
+            set b $a
+            set second $first
+            set a [expr {$high - $ratio*($high - $low)}]
+            lappend tried [set first [apply $trial $command $a]]
+        } else {
+            set low $a
+            set a $b
+            set first $second
+            set b [expr {$low + $ratio*($high - $low)}]
+            lappend tried [set second [apply $trial $command $b]]
+        }
+    }
+    set best [lindex $tried 0]
+    foreach found [lrange $tried 1 end] {
+        if {[dict get $found least] > [dict get $best least]} {
+            set best $found
+        }
+    }
+    dict create best $best tried $tried
+}
+
+# C2 that gives the block the greatest least margin about the centred target. The window of the
+# one-resonator model is taken at ss, and the crossings' nodes and losses differ from it, so the
+# block itself judges the rows at the crossings, rejection_5g6 there included.
+proc okanotch::trap::Balance {name sizes drop target folder} {
+    variable balance
+    dict with balance {}
+    set found [golden [list okanotch::trap::Margin $name $sizes $drop $folder] $target $width $rounds]
+    set best [dict get $found best]
+    dict create sizes [dict get $best sizes] offset [dict get $best offset] least [dict get $best least] \
+        case [dict get $best case] figure [dict get $best figure] tried [lmap trial [dict get $found tried] {dict remove $trial sizes}]
+}
+
+# the buffer's drop at tt, which the follower bench holds at every case
+proc okanotch::trap::Drop {name sizes} {
+    set operating [okanotch::study::Operating [okanotch::study::netlist $name $sizes {gate2g4 follower}] tt {D5}]
+    expr {max(0.0, 1.2 - [dict get $operating D5])}
 }
 
 # the trap's sink walked and C2 centred on a design whose L2, M2 and Cs are given, and the block
@@ -405,9 +491,7 @@ proc okanotch::trap::tune {name sized limit folder} {
     set corners {tt ss ff}
     set crossings [dict keys $okanotch::cancel::crossings]
 
-    # the buffer's drop at tt, which the follower bench holds at every case
-    set operating [okanotch::study::Operating [okanotch::study::netlist $name $sizes {gate2g4 follower}] tt {D5}]
-    set drop [expr {max(0.0, 1.2 - [dict get $operating D5])}]
+    set drop [Drop $name $sizes]
 
     # sink walk
     set walked [Walk $sizes $drop [Estimate $sizes $drop]]
@@ -440,6 +524,11 @@ proc okanotch::trap::tune {name sized limit folder} {
     dict set sizes mim C2 [dict get $tuned mim]
     set centring [dict create target $target resonances $resonances window $window]
 
+    # C2 moved on the block until its least margin over the corners and crossings is greatest
+    set balanced [Balance $name $sizes $drop $target [file join $folder balance]]
+    set sizes [dict get $balanced sizes]
+    dict set centring balance $balanced
+
     # every case
     set parameters [Parameters $sizes $drop]
     set results [Run [concat $corners $crossings [samples]] $parameters $sizes]
@@ -459,14 +548,15 @@ proc okanotch::trap::tune {name sized limit folder} {
     set summary [okanotch::cancel::summary $sampled {r_passive_ohm r_trap_ohm share q_effective i_bias_ua}]
     set judged [okanotch::cancel::judge [dict filter $results script {case figures} {expr {$case in [concat ff [samples]]}}]]
 
-    # the whole block at tt, ss and ff, and on the sp bench at the crossings
+    # the whole block at tt, ss and ff, and on the sp and noise benches at the crossings
     set sizedTrap [dict replace $sized sizes $sizes]
     set block [okanotch::study::simulate $name $sizedTrap $folder {gate2g4 follower}]
     set cell [dict get $block netlist]
+    set runs [concat [lmap case $crossings {list sp $case}] [lmap case $crossings {list noise $case}]]
+    set figures [lindex [okanotch::gain::Evaluate [list $cell] [file join $folder crossings] $runs] 0]
     set crossed [dict create]
     foreach case $crossings {
-        dict set crossed $case [okanotch::lna::run [file join $okanotch::root benches uwb_lna_sp.spice] $cell $case \
-            [file join $folder sp_$case]]
+        dict set crossed $case [dict merge [dict get $figures $case sp] [dict get $figures $case noise]]
     }
     complete $crossed $crossings "sp bench"
 

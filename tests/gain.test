@@ -71,6 +71,24 @@ test gain-least-none {no margins fail} -body {
     okanotch::gain::least {}
 } -returnCodes error -result {no margins}
 
+test gain-better-least {a raised least margin wins, either way round} -body {
+    set low {{ss a -0.3} {ff b 0.5}}
+    set high {{ss a -0.1} {ff b 0.2}}
+    list [okanotch::gain::better $high $low 0.01] [okanotch::gain::better $low $high 0.01]
+} -result {1 0}
+
+test gain-better-next {with the least within the step, the next margin decides} -body {
+    okanotch::gain::better {{ss a -0.1} {ff b 0.4}} {{ss a -0.105} {ff b 0.2}} 0.01
+} -result 1
+
+test gain-better-step {margins that differ by less than the step do not win} -body {
+    okanotch::gain::better {{ss a -0.095} {ff b 0.205}} {{ss a -0.1} {ff b 0.2}} 0.01
+} -result 0
+
+test gain-better-counts {margins of unequal counts fail} -body {
+    okanotch::gain::better {{ss a -0.1}} {{ss a -0.1} {ff b 0.2}} 0.01
+} -returnCodes error -result {margins of unequal counts, 1 and 2}
+
 test gain-neighbours-ends {a lever at the top of its ladder steps only down} -body {
     set point [dict create current 39 Rf 300 M4 18 M3 5 M5 15 Rz 1200 L8 0.49 Cout 0.7e-12 Cd 60e-15 Z 70 D5 105.36]
     set steps [okanotch::gain::Neighbours $point]
@@ -120,6 +138,40 @@ test gain-limits-resonance {a self-resonance just under 14 GHz misses} -body {
 test gain-limits-missing {figures without the resonance fail} -body {
     okanotch::gain::limits [dict remove [judged] resonance] 8 -8
 } -returnCodes error -result {the L2 figures hold no resonance}
+
+proc candidate {inductance missed lift rows} {
+    dict create inductance $inductance missed $missed lift $lift rows $rows
+}
+
+test gain-pick-smallest {the smallest within every limit that lifts 6.1 GHz is chosen} -body {
+    dict get [okanotch::gain::pick [list [candidate 2.8 {} -0.1 0.5] [candidate 3.2 {} 0.2 0.5] [candidate 3.5 {} 0.6 0.5]]] inductance
+} -result 3.2
+
+test gain-pick-lift {with no lift at all, the most lift wins, either way round} -body {
+    list [dict get [okanotch::gain::pick [list [candidate 2.8 {} -0.3 0.5] [candidate 3.2 {} -0.1 0.5]]] inductance] \
+        [dict get [okanotch::gain::pick [list [candidate 3.2 {} -0.1 0.5] [candidate 2.8 {} -0.3 0.5]]] inductance]
+} -result {3.2 3.2}
+
+test gain-pick-rows {with none within the limits, one whose block meets every row wins} -body {
+    dict get [okanotch::gain::pick [list [candidate 2.8 {a} 0.0 -0.2] [candidate 3.2 {a b} 0.4 0.08]]] inductance
+} -result 3.2
+
+test gain-pick-row-edge {a row margin just under zero does not count as met} -body {
+    dict get [okanotch::gain::pick [list [candidate 2.8 {a} 0.0 -0.01] [candidate 3.2 {a b} 0.4 -0.001]]] inductance
+} -result 2.8
+
+test gain-pick-fewest {with no rows met, the fewest misses win, the first of equal ones} -body {
+    list [dict get [okanotch::gain::pick [list [candidate 2.8 {a b} 0.0 -0.2] [candidate 3.2 {a} 0.4 -0.1]]] inductance] \
+        [dict get [okanotch::gain::pick [list [candidate 2.8 {a} 0.0 -0.2] [candidate 3.2 {b} 0.4 -0.1]]] inductance]
+} -result {3.2 2.8}
+
+test gain-pick-missing {a candidate without its row margin fails} -body {
+    okanotch::gain::pick [list [dict create inductance 2.8 missed {} lift 0.1]]
+} -returnCodes error -result {the L2 of 2.8 nH holds no rows}
+
+test gain-pick-none {no judged candidate fails} -body {
+    okanotch::gain::pick [list [dict create inductance 2.8 failed "no spiral"]]
+} -returnCodes error -result {no L2 to choose from}
 
 test gain-worst-order {the least rejection of unequal ones, either way round} -body {
     list [okanotch::gain::worst {ss_bcs 9.5 ff_wcs 8.4} {ss_bcs ff_wcs}] [okanotch::gain::worst {ff_wcs 8.4 ss_bcs 9.5} {ff_wcs ss_bcs}]

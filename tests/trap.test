@@ -177,4 +177,37 @@ test trap-skirt-negative {a negative a fails} -body {
     okanotch::trap::skirt -1 15 0.171
 } -returnCodes error -result {a and Q must be positive, got a = -1 and Q = 15}
 
+# the balance's golden-section search
+
+proc parabola {peak offset} {
+    dict create least [expr {10 - 1e4*($offset - $peak)**2}]
+}
+
+test trap-golden-inside {a peak inside the bracket is found within 0.2% after six rounds} -body {
+    set found [okanotch::trap::golden {parabola 0.004} 0.0 0.01 6]
+    list [expr {abs([dict get $found best offset] - 0.004) < 0.002}] [llength [dict get $found tried]]
+} -result {1 7}
+
+test trap-golden-either-side {a peak below the start and one above it are both found} -body {
+    set below [dict get [okanotch::trap::golden {parabola -0.006} 0.0 0.01 6] best offset]
+    set above [dict get [okanotch::trap::golden {parabola 0.006} 0.0 0.01 6] best offset]
+    list [expr {$below < -0.004}] [expr {$above > 0.004}]
+} -result {1 1}
+
+test trap-golden-start {a peak at the start keeps the start, the first of equal values} -body {
+    dict get [okanotch::trap::golden {parabola 0.0} 0.0 0.01 4] best offset
+} -result 0.0
+
+test trap-golden-rounds {fewer than two rounds fail} -body {
+    okanotch::trap::golden {parabola 0.0} 0.0 0.01 1
+} -returnCodes error -result {a golden-section search needs 2 rounds or more, got 1}
+
+proc unvalued {offset} {
+    dict create case tt
+}
+
+test trap-golden-garbled {a trial without its least value fails} -body {
+    okanotch::trap::golden unvalued 0.0 0.01 3
+} -returnCodes error -result {the trial at +0.00000 gives no number least}
+
 cleanupTests
