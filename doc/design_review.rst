@@ -184,17 +184,17 @@ The review of the change that put the gain stages ahead of the trap cells (the d
      - M2's gate at a fixed quarter of VDD lets its weak-inversion current run away when hot and fast. At ff 85 °C with 1.14 V and bcs passives M2 drew 0.84 mA, the block 10.22 mA, and rejection_5g6 fell to 4.07 dB.
      - breaks rejection_5g6 at a crossing
      - Every current of the trap comes from a mirror. M2 is a source follower whose sink a constant-gm reference mirrors, and its gate takes its DC level from the buffer's drain. The sizer runs the four crossings on the schematic and prints both rejections and the supply current there.
-     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain, section The crossings): at ff_hot the sink draws 55.05 uA, the block 9.54 mA, and rejection_5g6 is 14.45 dB. tests/trap.test (trap-crossing-missing, trap-crossing-header, trap-reference-corners, trap-startup-*).
+     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain, section The crossings): at ff_hot the sink draws 48.92 uA, the block 9.53 mA, and rejection_5g6 is 12.46 dB. tests/trap.test (trap-crossing-missing, trap-crossing-header, trap-reference-corners, trap-startup-*).
    * - G2
      - The one-trap bound dropped the trap's loss at the band edge and understated the edge loss. For 8 dB at Q = 15 the exact form needs 7.1 dB at 6.1 GHz.
      - breaks the S21 budget
      - The exact expression is a function of the tool, and the sizer prints it beside the skirt from ngspice at both band edges next to the notch.
-     - tests/trap.test (trap-skirt-hand at a = 2.52 and Q = 15, trap-skirt-eight), and ``okanotch size uwb_lna``, the run that wrote the committed sizes, whose skirt at 6.1 GHz is 4.94, 5.81 and 4.05 dB from ngspice at tt, ss and ff against 6.40, 7.07 and 5.76 dB from the expression (doc Gain, section The skirt). The same run prints the gain budget per band edge from ngspice's node voltages with both traps' skirts (doc Gain, section Gain budget).
+     - tests/trap.test (trap-skirt-hand at a = 2.52 and Q = 15, trap-skirt-eight), and ``okanotch size uwb_lna``, the run that wrote the committed sizes, whose skirt at 6.1 GHz is 4.54, 5.45 and 3.58 dB from ngspice at tt, ss and ff against 5.97, 6.66 and 5.30 dB from the expression (doc Gain, section The skirt). The same run prints the gain budget per band edge from ngspice's node voltages with both traps' skirts (doc Gain, section Gain budget).
    * - G3
      - A cancellation that follows gm of an rppd-referenced sink is about 2.1 times larger at ff than at ss, so a cancellation sized at ss drives the branch's net resistance negative at ff.
      - breaks stability and rejection_5g6
      - The sink is mirrored from a constant-gm reference, the cancelled share is sized at ff −40 °C over 30 mismatch samples within a bound of 0.5, the net resistance must stay positive at every corner, crossing and sample, and the sink is counted in the supply current at ff.
-     - ``okanotch size uwb_lna``, the run that wrote the committed sizes, prints the share per corner, crossing and sample summary: 0.270 at ss and 0.430 at ff, 1.59 times, against 2.18 times for an rppd-referenced sink of the same current, with the worst sample at 0.481 (doc Gain). tests/trap.test (trap-bound-*, trap-samples-*, trap-negative-*).
+     - ``okanotch size uwb_lna``, the run that wrote the committed sizes, prints the share per corner, crossing and sample summary: 0.252 at ss and 0.414 at ff, 1.64 times, against 2.24 times for an rppd-referenced sink of the same current, with the worst sample at 0.472 (doc Gain). tests/trap.test (trap-bound-*, trap-samples-*, trap-negative-*).
    * - G4
      - Flanking peaks at the trap's node cannot recover the skirt, because the buffer's drain is already resistive, about 33 ohm. Poles at 4.75 and 6.1 GHz would gain 1.8 dB at 6.1 GHz and cost 15 dB or more at the outer band edges.
      - costs gain
@@ -204,12 +204,12 @@ The review of the change that put the gain stages ahead of the trap cells (the d
      - The step order left the trap's bias, window and MIM share to the trap cells and the crossings to the last step, after S21 is signed off with the skirt, so a row met early could fail later.
      - breaks rows met earlier
      - Step 4 fixes the trap's form, bias, window and MIM-share bounds and runs the crossings on the schematic. The trap cells only draw it.
-     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain): the trap's form, its window of −2.83% to +2.11% at ss, its MIM-share bounds of 3.5% to 15.7% and the five crossings, printed on the block with the gain stages sized, so that the rows met at tt, ss and ff are met with the trap as it will be drawn.
+     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain): the trap's form, its window of −2.12% to +1.89% at ss, its MIM-share bounds and the five crossings, printed on the block with the gain stages sized, so that the rows met at tt, ss and ff are met with the trap as it will be drawn.
 
 Review of the trap-depth change
 -------------------------------
 
-The review of the change that let the sizer choose L2 with the gain stages (the document "Design review of the okanotch-sizer plan", section Review of the trap-depth change) made five findings.
+The review of the change that let the sizer choose L2 with the gain stages (the document "Design review of the okanotch-sizer plan", section Review of the trap-depth change) made five findings. Every figure in the rows below comes from ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain).
 
 .. list-table::
    :header-rows: 1
@@ -223,33 +223,33 @@ The review of the change that let the sizer choose L2 with the gain stages (the 
    * - H1
      - The depth called spare is spare only at the corners. At the crossings the notch sits near the window's edges, so rejection_5g6 falls to about 9 dB at ff_wcs and ss_bcs, and the upper MIM-share bound was derived at ff only.
      - breaks rejection_5g6 at a crossing
-     - The sizer centres C2 again over the corners and crossings for every L2 it tries, judges rejection_5g6 with 1 dB to spare at every corner and crossing, and derives the upper MIM-share bound at ss_bcs and ff_wcs as well as at ff.
-     - ``okanotch size uwb_lna``, the run that wrote the committed sizes (doc Gain, section The choice of L2). No L2 of the ladder keeps 1 dB to spare at every crossing. The chosen 2.8 nH spiral gives 8.36 dB at ff_wcs, which meets the row and misses the aim, and stays listed under okanotch:crossings. tests/choice.test (choice-upper-*), tests/gain.test (gain-limits-*).
+     - For every L2 it tries, the sizer centres C2 again and then balances it on the block for the greatest least margin over the corners and crossings. It judges rejection_5g6 with 1 dB to spare at every corner and crossing, and derives the upper MIM-share bound at ss_bcs and ff_wcs as well as at ff.
+     - doc Gain, section The choice of L2. No L2 of the ladder keeps 1 dB to spare at every crossing. The chosen 3.2 nH spiral gives 8.08 dB at ff_wcs and 8.23 dB at ss_bcs, which meet the row and miss the aim, and the one-resonator window puts its MIM share of 11.0% outside bounds of 2.6% to 6.6%. tests/choice.test (choice-upper-*), tests/gain.test (gain-limits-*, gain-pick-*), tests/trap.test (trap-golden-*).
    * - H2
      - A larger L2 costs S11 of the high band at ff and ff_wcs, which already had little margin.
      - breaks s11_high_band
      - s11_high_band at ff and ff_wcs is a limit of the L2 choice and is printed for each L2.
-     - ``okanotch size uwb_lna``: −9.33 to −9.25 dB at ff and −8.95 to −8.87 dB at ff_wcs over the four spirals (doc Gain, section The choice of L2). tests/gain.test (gain-limits-s11).
+     - doc Gain, section The choice of L2: −9.56 to −9.48 dB at ff and −9.21 to −9.12 dB at ff_wcs over the four spirals. tests/gain.test (gain-limits-s11).
    * - H3
      - The cancellation compresses under a strong 5.6 GHz interferer, because M2's gate sees the branch's Q-magnified voltage.
      - weakens rejection_5g6 at large signal
      - Where the gain allows, L2's passive branch alone meets rejection_5g6 at tt, ss and ff, and the sizer prints whether it does. The large-signal bench belongs to the 5.6 GHz trap cell's step.
-     - ``okanotch size uwb_lna``: the chosen spiral's passive branch alone gives 11.41, 9.64 and 12.37 dB at tt, ss and ff. The large-signal bench is the trap cell's step.
+     - doc Gain, section The choice of L2: the chosen spiral's passive branch alone gives 9.62, 8.05 and 11.02 dB at tt, ss and ff on the first search's stages. The large-signal bench is the trap cell's step.
    * - H4
      - C2 is centred on the schematic, and a larger L2 makes the notch more sensitive to gate wiring and to the inductor model's capacitances.
      - moves the notch after layout
      - L2's self-resonance in the model is held at 14 GHz or above as a limit of the choice. C2 is centred again with the extracted gate capacitance in the trap cell's step.
-     - tests/gain.test (gain-limits-resonance). The centring with extracted capacitance is the trap cell's step.
+     - tests/gain.test (gain-limits-resonance). The chosen spiral resonates at 14.15 GHz in the model. The centring with extracted capacitance is the trap cell's step.
    * - H5
      - The aim of an effective Q of about 30 at ss has no design point with the spirals here, because the share bound holds the effective Q at ss to about 1.4 times the passive Q.
      - sets an unreachable aim
      - The aim is dropped. The sizer prints the effective-Q ceiling of each L2, and the gain stages are sized for 11 dB at ss after the skirt.
-     - ``okanotch size uwb_lna``: ceilings of 26.9, 24.1, 23.3 and 20.4 for 2.8, 3.2, 3.5 and 4.0 nH, and the band minima at ss of 13.48 and 11.04 dB (doc Gain).
+     - doc Gain: ceilings of 26.9, 24.1, 23.3 and 20.4 for 2.8, 3.2, 3.5 and 4.0 nH, and the band minima at ss of 14.50 and 11.22 dB.
 
 Review of the stacked-buffer change
 -----------------------------------
 
-The review of the change that stacked the buffer on the pair (the document "Design review of the okanotch-sizer plan", section Review of the stacked-buffer change) made five findings.
+The review of the change that stacked the buffer on the pair (the document "Design review of the okanotch-sizer plan", section Review of the stacked-buffer change) made five findings. The figures below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The review of the change that stacked the buffer on the pair (the document "Desi
      - NF at 3.1 GHz at ss stays over the row, and an rppd-referenced stack spends its current at ff rather than at ss.
      - breaks nf_low_band
      - The stages take their current from a PMOS copy of the constant-gm reference's mirror, so the current falls at ff and rises at ss. The sizer aims at a nominal NF of 5.0 dB at ss at each band edge and prints the noise cascade there.
-     - ``okanotch size uwb_lna``: the stack draws 7.09 mA at ss and 6.73 mA at ff, and NF at 3.1 GHz is 4.98 dB at ss (doc Gain, sections Stage bias and Noise cascade). The worst of 30 samples at ss belongs to the mismatch step.
+     - doc Gain, sections Stage bias and Noise cascade: the stack draws 7.09 mA at ss and 6.73 mA at ff, and NF at 3.1 GHz is 4.97 dB at ss. The worst of 30 samples at ss belongs to the mismatch step.
    * - J2
      - Two decoupling MIMs of 80 x 80 um and the decoupling MIM of 81.6 x 81.6 um break the kit's largest MIM device area of 5625 um² (rule MIM.g).
      - breaks DRC
@@ -273,8 +273,8 @@ The review of the change that stacked the buffer on the pair (the document "Desi
    * - J3
      - The supply current passes 10 mA inside the plan's own supply range, at ff −40 °C with bcs passives at 1.26 V, and the reference branch draws 0.36 mA.
      - breaks supply_current
-     - The stages' reference does not follow VDD. The sizer runs ff −40 °C with bcs passives at 1.26 V as the crossing ff_top, holds the current there and at ff_hot to 9.5 mA in the search, and prints the stage reference's branch.
-     - ``okanotch size uwb_lna``: 7.17 mA at ff_top and 9.54 mA at ff_hot, the stage reference's branch 0.072 to 0.143 mA at every case (doc Gain).
+     - The stages' reference does not follow VDD. The sizer runs ff −40 °C with bcs passives at 1.26 V as the crossing ff_top, aims at 9.5 mA there, at ff and at ff_hot in its search, and prints the stage reference's branch.
+     - doc Gain: 7.16 mA at ff_top and 9.53 mA at ff_hot, 0.03 mA over the aim and within the row, and the stage reference's branch 0.072 to 0.143 mA at every case.
    * - J4
      - In the stack, a sweep of the pair's currents also moves the buffer, S21, S11 and the supply current.
      - breaks rows met earlier
@@ -283,8 +283,8 @@ The review of the change that stacked the buffer on the pair (the document "Desi
    * - J5
      - The stack moved the 5.6 GHz notch down and widened its spread.
      - breaks rejection_5g6 at a crossing
-     - C2 is centred again on the stacked netlist over the corners and crossings for every L2, and M2's fingers are set for a MIM share of 10% at tt, toward the fault's lower bound. The C2-doubled rejection is printed at every corner and crossing.
-     - ``okanotch size uwb_lna``: the notch spreads from −2.65% at ff_wcs to +1.85% at ss_bcs, the MIM share at tt is 11.9% within 3.5% to 15.7%, and C2 doubled fails rejection_5g6 at every corner and crossing but ss_bcs (9.81 dB) (doc Gain).
+     - C2 is centred again and balanced on the stacked netlist over the corners and crossings for every L2, and M2's fingers are set for a MIM share of 10% at tt. The C2-doubled rejection is printed at every corner and crossing.
+     - doc Gain: the notch spreads from −2.30% at ff_wcs to +2.12% at ss_bcs about 5.6 GHz, and C2 doubled fails rejection_5g6 at every corner and crossing but ss_bcs (9.94 dB).
 
 Front-end choice
 ----------------

@@ -1,7 +1,7 @@
 Gain
 ====
 
-The front-end choice put uwb_lna's 5.6 GHz trap at the buffer's drain (doc Front-end study, section Choice). ``okanotch size uwb_lna`` stacks the buffer on the noise-cancelling pair and sizes the gain stages by a search over their levers. It then chooses L2 with the stages, sizes the loss-cancelled trap on that L2, runs the block at the corners and crossings, prints its gain budget, noise cascade, stage bias and stability, and writes design/uwb_lna.sizes.spice. The design intent is in the plan, section Gain.
+The front-end choice put uwb_lna's 5.6 GHz trap at the buffer's drain (doc Front-end study, section Choice). ``okanotch size uwb_lna`` stacks the buffer on the noise-cancelling pair and sizes the gain stages by a search over their levers. It then chooses L2 with the stages, searches the stages again with the chosen trap, tunes the loss-cancelled trap again on them, runs the block at the corners and crossings, prints its gain budget, noise cascade, stage bias and stability, and writes design/uwb_lna.sizes.spice. The design intent is in the plan, section Gain.
 
 Every figure in this document comes from one run of ``okanotch size uwb_lna`` on the committed sources, the run that wrote the committed design/uwb_lna.sizes.spice.
 
@@ -42,7 +42,7 @@ Every MIM is within the kit's largest MIM device of 5625 um² (rule MIM.g), and 
      - inductor2 w = 5 um, s = 3 um, d = 86 um, nr_r = 4
    * - Rz
      - S5 to Z
-     - rppd w = 1 um, l = 4.4 um (1200 ohm)
+     - rppd w = 1 um, l = 5.57 um (1500 ohm)
    * - Cstack
      - S5 to VSS
      - three cap_cmim of 65 x 65 um
@@ -60,7 +60,7 @@ Every MIM is within the kit's largest MIM device of 5625 um² (rule MIM.g), and 
      - inductor2 w = 10 um, s = 2 um, d = 105.36 um, nr_r = 4
    * - Cd
      - D5 to VSS
-     - cap_cmim 6.27 x 6.27 um (60 fF)
+     - cap_cmim 4.42 x 4.42 um (30 fF)
    * - L8
      - D5 to output
      - inductor2 w = 22 um, s = 12 um, d = 202.37 um, nr_r = 1 (0.49 nH at 6.1 GHz)
@@ -80,7 +80,7 @@ Every MIM is within the kit's largest MIM device of 5625 um² (rule MIM.g), and 
 The search
 ~~~~~~~~~~
 
-The search starts from the stacked probe point of the plan (section Gain) and carries that probe's trap, a 3.5 nH L2 (w = 12 um, s = 5 um, d = 93 um, nr_r = 4), M2 of 25 fingers, 0.32 pF at its source, a sink of 10 copy fingers and C2 of 4.26 x 4.26 um. Eleven levers move on ladders. The chokes keep their width, spacing and four turns, and the search moves their inner diameter d.
+The search starts from the stacked probe point of the plan (section Gain) and carries that probe's trap, a 3.5 nH L2 (w = 12 um, s = 5 um, d = 93 um, nr_r = 4), M2 of 25 fingers, 0.32 pF at its source, a sink of 10 copy fingers and C2 of 4.26 x 4.26 um. Eleven levers move on ladders. The chokes keep their width, spacing and four turns, and the search moves their inner diameter d. After the choice of L2 the stages are searched again from the point the first search found, with the chosen trap in place of the probe's.
 
 .. list-table:: Levers
    :header-rows: 1
@@ -89,20 +89,24 @@ The search starts from the stacked probe point of the plan (section Gain) and ca
      - Unit
      - Ladder
      - Start
-     - Found
+     - First search
+     - Search again
    * - current
      - 4/1 um fingers of Mstage_copy
      - 21, 23, 25, 27, 29, 31, 33, 35, 37, 39
      - 27
+     - 29
      - 29
    * - Rf
      - ohm
      - 300, 330, 360, 400, 440, 480, 530, 600, 660, 730
      - 600
      - 440
+     - 440
    * - M4
      - 10 um fingers
      - 12, 14, 16, 18, 20, 22, 24, 26
+     - 18
      - 18
      - 18
    * - M3
@@ -110,19 +114,23 @@ The search starts from the stacked probe point of the plan (section Gain) and ca
      - 2, 3, 4, 5, 6, 7, 8, 10
      - 5
      - 5
+     - 5
    * - M5
      - 10 um fingers
      - 9, 11, 13, 15, 17, 19, 21, 23
      - 15
      - 17
+     - 17
    * - Rz
      - ohm
      - 600, 800, 1000, 1200, 1500, 1800, 2400
      - 1200
-     - 1200
+     - 1800
+     - 1500
    * - L8
      - nH at 6.1 GHz
      - 0.3, 0.35, 0.4, 0.49, 0.6, 0.7, 0.85
+     - 0.49
      - 0.49
      - 0.49
    * - Cout
@@ -130,23 +138,27 @@ The search starts from the stacked probe point of the plan (section Gain) and ca
      - 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2
      - 0.7
      - 0.7
+     - 0.7
    * - Cd
      - fF
      - 30, 45, 60, 80, 100, 130
      - 60
-     - 60
+     - 30
+     - 30
    * - Z
      - d of L5 in um (w = 5 um, s = 3 um)
      - 56, 60, 65, 70, 75, 80, 86
      - 70
+     - 86
      - 86
    * - D5
      - d of Ld in um (w = 10 um, s = 2 um)
      - 90, 95, 100, 105.36, 110, 115, 120
      - 105.36
      - 105.36
+     - 105.36
 
-Each aim is a set of cases, a figure and a bound. The aims at ss are the stages' targets. The others are the specification's rows, with 1 dB to spare on the rejections and the supply current held at 9.5 mA against the row's 10 mA. The rejections at the crossings are not aims, because C2 is centred again after the search (section The choice of L2).
+Each aim is a set of cases, a figure and a bound. The aims at ss are the stages' targets. The others are the specification's rows, with 1 dB to spare on the rejections and the supply current held at 9.5 mA against the row's 10 mA. The first search has no aim on the rejections at the crossings, because the trap is chosen and its C2 set after it. The search again adds the row of rejection_5g6, 8 dB or more, at each of the five crossings.
 
 .. list-table:: Aims of the search
    :header-rows: 1
@@ -172,6 +184,9 @@ Each aim is a set of cases, a figure and a bound. The aims at ss are the stages'
    * - tt, ss, ff
      - rejection_5g6
      - 9 dB or more
+   * - the five crossings, in the search again only
+     - rejection_5g6
+     - 8 dB or more
    * - tt, ss, ff
      - rejection_2g4
      - 7 dB or more
@@ -182,11 +197,11 @@ Each aim is a set of cases, a figure and a bound. The aims at ss are the stages'
      - supply current
      - 9.5 mA or less
 
-A margin is the figure less its bound for a least figure, and the bound less the figure for a greatest one. The search raises the least margin over all aims. Each trial runs the sp bench at tt, ss, ff and the five crossings and the noise bench at ss. A pass tries one step either way on every lever and takes the trial with the largest least margin, if it raises the least margin by more than 0.01 in the aims' units. The search stops at the first pass without such a step, or after 12 passes.
+A margin is the figure less its bound for a least figure, and the bound less the figure for a greatest one. Each trial runs the sp bench at tt, ss, ff and the five crossings and the noise bench at ss, nine runs in all. A pass tries one step either way on every lever. Two trials are compared on their margins from the least upwards. Each trial's margins are sorted, and the first pair that differs by more than 0.01 in the aims' units decides. A step is therefore taken when it raises a margin by more than 0.01 with every smaller margin held within 0.01, and a step that leaves the least margin where it is can still be taken for a margin above it. Of the steps that beat the point, the pass takes the best by the same comparison. The search stops at the first pass without such a step, or after 12 passes.
 
-The run took 1755 ngspice runs. Eight passes took a step and the ninth found none.
+The first search took 2304 ngspice runs. Every one of its 12 passes took a step, so it stopped at the bound of passes.
 
-.. list-table:: Path of the search
+.. list-table:: Path of the first search
    :header-rows: 1
 
    * - Pass
@@ -219,17 +234,46 @@ The run took 1755 ngspice runs. Eight passes took a step and the ninth found non
    * - 8
      - current 29
      - −0.04, idd_ma at ff_hot
+   * - 9
+     - Cd 45
+     - −0.04, idd_ma at ff_hot
+   * - 10
+     - Cd 30
+     - −0.04, idd_ma at ff_hot
+   * - 11
+     - Rz 1500
+     - −0.04, idd_ma at ff_hot
+   * - 12
+     - Rz 1800
+     - −0.04, idd_ma at ff_hot
 
-The least margin of the point found is −0.04, on the supply current at ff_hot against 9.5 mA. The sized block draws 9.54 mA there (section The crossings), within the row's 10 mA. Z ends at the top of its ladder.
+Passes 9 to 12 move Cd down to 30 fF and Rz up to 1800 ohm with the least margin at −0.04 throughout, on the supply current at ff_hot.
+
+The search again took 369 ngspice runs. Its first pass moved Rz back to 1500 ohm and its second found no step.
+
+.. list-table:: Path of the search again
+   :header-rows: 1
+
+   * - Pass
+     - Step
+     - Least margin, where
+   * - 0
+     - start
+     - −0.03, idd_ma at ff_hot
+   * - 1
+     - Rz 1500
+     - −0.03, idd_ma at ff_hot
+
+The least margin of the point found is −0.03, on the supply current at ff_hot against 9.5 mA. The sized block draws 9.53 mA there (section The crossings), within the row's 10 mA. Z ends at the top of its ladder, and Cd at the bottom of its own.
 
 The choice of L2
 ----------------
 
-The sizer tries each L2 of the ladder 2.8, 3.2, 3.5 and 4.0 nH on the searched stages. Each is a spiral sized for its inductance at 5.6 GHz with a self-resonance of 14 GHz or above, and each gets its own trap.
+The sizer tries each L2 of the ladder 2.8, 3.2, 3.5 and 4.0 nH on the stages of the first search. Each is a spiral sized for its inductance at 5.6 GHz with a self-resonance of 14 GHz or above, and each gets its own trap.
 
 #. M2 is scaled from the probe's 25 fingers at 3.5 nH in inverse proportion to L2, at least 4 fingers, and Cs with it at 0.32 pF per 25 fingers.
 #. C2 is tuned to 5.6 GHz at tt on the follower bench, and M2's fingers are set once so that C2 holds 10% of Ceq2 at tt with Ceq2 kept, toward the fault's lower bound.
-#. The sink is walked from an estimate and C2 is centred in the window, as for the sized trap (sections The cancelled share and Window, MIM share and C2 doubled).
+#. The sink is walked from an estimate, C2 is centred in the window and then balanced on the block, as for the sized trap (sections The cancelled share and Window, MIM share and C2 doubled).
 #. The block runs at the corners and crossings, and with its passive branch alone at tt, ss and ff.
 
 .. list-table:: Limits of the choice
@@ -248,7 +292,9 @@ The sizer tries each L2 of the ladder 2.8, 3.2, 3.5 and 4.0 nH on the searched s
    * - L2's self-resonance in the model
      - 14 GHz or above
 
-The lift is S21 at 6.1 GHz at ss less the least of S21 at 3.1, 4.75 and 10.6 GHz there. Of the candidates within every limit the sizer takes the smallest whose lift is not negative. Without one, it takes the candidate within every limit with the most lift. When no candidate is within every limit, it takes the one that misses the fewest, the smaller L2 on a tie.
+The lift is S21 at 6.1 GHz at ss less the least of S21 at 3.1, 4.75 and 10.6 GHz there. The sizer also prints, for each spiral, the least margin of its block to the rows on S21 and S11 in both bands and on rejection_5g6, at tt, ss, ff and the five crossings. Those rows ask for 10 dB or more of S21, −8 dB or less of S11 and 8 dB or more of rejection_5g6.
+
+Of the candidates within every limit the sizer takes the smallest whose lift is not negative, and without one the candidate within every limit with the most lift. When no candidate is within every limit, it chooses the same way among the candidates whose block meets every row at every corner and crossing. When no block does, it takes the candidate that misses the fewest limits, the smaller L2 on a tie.
 
 .. list-table:: The L2 candidates
    :header-rows: 1
@@ -266,35 +312,35 @@ The lift is S21 at 6.1 GHz at ss less the least of S21 at 3.1, 4.75 and 10.6 GHz
      - 14.04
      - 32
      - 26.9
-     - 5.80 / 2.61
-     - 5.81 / 6.45
-     - −0.04
+     - 5.90 / 2.82
+     - 5.82 / 6.45
+     - +0.00
    * - 3.2
      - 11, 2.5, 83.88, 4
      - 14.15
      - 28
      - 24.1
-     - 4.96 / 1.96
-     - 5.29 / 5.80
-     - +0.50
+     - 4.98 / 2.09
+     - 5.46 / 5.93
+     - +0.37
    * - 3.5
      - 12, 3.5, 91.24, 4
      - 14.02
      - 26
      - 23.3
-     - 4.75 / 1.80
-     - 4.75 / 5.28
-     - +1.06
+     - 4.68 / 1.84
+     - 5.19 / 5.64
+     - +0.66
    * - 4.0
      - 10, 5, 105.36, 4
      - 14.11
      - 22
      - 20.4
-     - 4.30 / 1.48
-     - 4.37 / 4.77
-     - +1.46
+     - 4.27 / 1.55
+     - 4.66 / 4.99
+     - +1.21
 
-.. list-table:: The candidates against the limits
+.. list-table:: The candidates against the limits and the rows
    :header-rows: 1
 
    * - L2 (nH)
@@ -302,30 +348,37 @@ The lift is S21 at 6.1 GHz at ss less the least of S21 at 3.1, 4.75 and 10.6 GHz
      - S11 high band at ff / ff_wcs (dB)
      - Passive branch alone, rejection_5g6 at tt, ss, ff (dB)
      - Limits missed
+     - Least margin to the rows (dB)
    * - 2.8
-     - 8.36 dB at ff_wcs
-     - −9.33 / −8.95
-     - 11.41, 9.64, 12.37, meets the row
-     - rejection_5g6 8.36 dB at ff_wcs
+     - 7.77 dB at ff_wcs
+     - −9.56 / −9.21
+     - 11.50, 9.98, 12.17, meets the row
+     - rejection_5g6 7.77 dB at ff_wcs, MIM share 12.5% outside 3.1% to 11.0%
+     - −0.27
    * - 3.2
-     - 8.06 dB at ss_bcs
-     - −9.29 / −8.91
-     - 9.51, 8.01, 10.99, meets the row
-     - rejection_5g6 8.06 dB at ss_bcs, MIM share 10.8% outside 2.7% to 5.7%
+     - 8.08 dB at ff_wcs
+     - −9.52 / −9.17
+     - 9.62, 8.05, 11.02, meets the row
+     - rejection_5g6 8.08 dB at ff_wcs, MIM share 11.0% outside 2.6% to 6.3%
+     - +0.08
    * - 3.5
-     - 7.07 dB at ff_wcs
-     - −9.27 / −8.89
-     - 8.75, 7.48, 9.87, misses the row
-     - rejection_5g6 7.07 dB at ff_wcs, MIM share 9.7% outside 1.5% to −3.4%
+     - 7.70 dB at ff_wcs
+     - −9.50 / −9.15
+     - 8.71, 7.32, 10.00, misses the row
+     - rejection_5g6 7.70 dB at ff_wcs, MIM share 9.2% outside 1.9% to 0.9%
+     - −0.30
    * - 4.0
-     - 6.58 dB at ff_wcs
-     - −9.25 / −8.87
-     - 6.94, 5.80, 8.21, misses the row
-     - rejection_5g6 6.58 dB at ff_wcs, MIM share 11.6% outside 0.3% to −16.3%
+     - 6.79 dB at ff_wcs
+     - −9.48 / −9.12
+     - 6.97, 5.81, 8.25, misses the row
+     - rejection_5g6 6.79 dB at ff_wcs, MIM share 11.5% outside 0.5% to −14.7%
+     - −1.21
 
-No L2 meets every limit of the choice. The 2.8 nH spiral misses one, rejection_5g6 of 8.36 dB at ff_wcs against the 9 dB aim, and the others miss two, so the sizer chose 2.8 nH. That rejection still meets the row's 8 dB, and the spiral's passive branch alone meets rejection_5g6 at tt, ss and ff. Its lift is −0.04 dB. The larger spirals lift 6.1 GHz more, but they lose depth at the crossings, and their MIM-share bounds narrow until the upper bound lies below the lower at 3.5 and 4.0 nH.
+No L2 is within every limit of the choice. Every spiral misses the aim of 9 dB on rejection_5g6 at ff_wcs, and every spiral's MIM share at tt lies outside its bounds, which narrow until the upper bound lies below the lower at 3.5 and 4.0 nH. Only the 3.2 nH spiral's block meets every row at every corner and crossing. Its least margin, +0.08 dB, is that of its 8.08 dB of rejection_5g6 at ff_wcs over the row's 8 dB. The 2.8 nH spiral's block misses a row by 0.27 dB, and the 3.5 and 4.0 nH blocks by 0.30 and 1.21 dB. The sizer therefore chose 3.2 nH, whose lift is +0.37 dB. The larger spirals lift 6.1 GHz more, by +0.66 and +1.21 dB, but their rejection at ff_wcs falls to 7.70 and 6.79 dB and their passive branch alone misses the row at ss.
 
-The reactance expression, 10·log10(1 + (Rn/(x·ω0·L2))²), takes the branch as its reactance alone across D5's resistance Rn at 5.6 GHz, and the one-trap expression (section The skirt) adds the branch's loss. Both are far from ngspice at 4.75 GHz, where the buffer's drain is not resistive. ``okanotch::choice::Node`` on the block as sized with the branch taken out gives D5 as 34.6 − j18.8 ohm at 4.75 GHz at ss, against 31.4 − j15.0 ohm at 5.6 GHz, and the expressions take the node as a resistance. On the chosen spiral at ss, ngspice's skirt at 4.75 GHz is 5.80 dB against 3.07 dB from the one-trap expression and 2.61 dB from the reactance expression. At 6.1 GHz they are nearer, 5.81 dB from ngspice against 7.07 and 6.45 dB. The skirt table below gives every corner and crossing.
+These figures are those of the candidates on the first search's stages. The sized block, with the stages searched again and the trap tuned again, is given in the sections below.
+
+The reactance expression, 10·log10(1 + (Rn/(x·ω0·L2))²), takes the branch as its reactance alone across D5's resistance Rn at 5.6 GHz, and the one-trap expression (section The skirt) adds the branch's loss. Both take D5 as a resistance (section The skirt), and both are far from ngspice at 4.75 GHz. On the sized block at ss, ngspice's skirt at 4.75 GHz is 4.99 dB against 2.60 dB from the one-trap expression and 2.09 dB from the reactance expression. At 6.1 GHz they are nearer, 5.45 dB from ngspice against 6.66 and 5.92 dB. The skirt table gives every corner and crossing.
 
 The 5.6 GHz trap
 ----------------
@@ -334,21 +387,23 @@ A passive trap at D5 cannot give 8 dB of rejection relative to the band edges wi
 
 L2 runs from the buffer's drain D5 to M2's gate. M2 is a source follower in weak inversion with its drain at VDD, Cs from its source to VSS, and a sink from its source to VSS. C2 from M2's gate to VSS, M2's Cgd to its AC-grounded drain, its Cgb, and its Cgs in series with Cs resonate with L2 at the notch. The follower's gm presents −gm/(ω²·Cgs·Cs) in series with the branch, which removes part of the spiral's loss. The sink is a mirror of a constant-gm reference, so every current of the trap, M2's included, comes from a mirror. M2's gate takes its DC level from D5 through L2 and needs no divider.
 
+The trap is tuned again on the stages as searched again. Its L2, M2 and Cs are those of the chosen candidate. The sink is walked from an estimate (section The cancelled share), C2 is centred by the window of the one-resonator model at ss and then balanced on the block (section Window, MIM share and C2 doubled), and the block runs at every corner and crossing.
+
 .. list-table:: The trap as sized
    :header-rows: 1
 
    * - Part
      - Size
    * - L2
-     - the L2 choice's 2.8 nH spiral, w = 17 um, s = 2 um, d = 131.07 um, nr_r = 3
+     - the L2 choice's 3.2 nH spiral, w = 11 um, s = 2.5 um, d = 83.88 um, nr_r = 4
    * - C2
-     - cap_cmim 4.665 x 4.665 um
+     - cap_cmim 4.17 x 4.17 um
    * - M2
-     - sg13_lv_nmos, 32 fingers of 10 um, L = 0.13 um
+     - sg13_lv_nmos, 28 fingers of 10 um, L = 0.13 um
    * - Cs
-     - cap_cmim 16.47 x 16.47 um
+     - cap_cmim 15.405 x 15.405 um
    * - sink
-     - sg13_lv_nmos, 9 fingers of 2 um, L = 1 um, a copy of the reference's copy device
+     - sg13_lv_nmos, 8 fingers of 2 um, L = 1 um, a copy of the reference's copy device
    * - reference
      - the constant-gm reference below, shared with the gain stages
 
@@ -436,14 +491,16 @@ The share follows M2's gm, so it is largest at ff −40 °C. The walk of the sin
    * - Sink fingers
      - Worst share, at ff_sample14
      - Effective Q at ss
+   * - 8
+     - 0.473
+     - 22.4
    * - 9
-     - 0.484
-     - 25.2
-   * - 10
-     - 0.543
-     - 26.2
+     - 0.517
+     - 23.3
 
-The walk started at 10 fingers, past the bound, and fell to 9 fingers, which it took. The share bound stops the walk before the effective Q at ss reaches 30. With the cancellation scaled until the nominal share at ff meets the bound, mismatch aside, the effective Q at ss is at most 26.9. The share's spread from ss to ff sets that ceiling. The passive resistance falls from 5.549 ohm at ss to 4.497 ohm at ff, and the cancellation rises from 1.497 to 1.933 ohm, because M2's gm follows 1/R of the reference's rppd, 22.93 kohm at ss against 18.39 kohm at ff.
+The walk tried 8 and 9 fingers. Nine fingers pass the bound, so the walk took 8. The share bound stops the walk before the effective Q at ss reaches 30. The walk's figures are taken with C2 tuned to 5.6 GHz at tt, and the branch table below is taken with C2 as balanced, so the two differ a little.
+
+With the cancellation scaled until the nominal share at ff meets the bound, mismatch aside, the effective Q at ss is at most 24.1. The share's spread from ss to ff sets that ceiling. The passive resistance falls from 7.104 ohm at ss to 5.560 ohm at ff, and the cancellation rises from 1.792 to 2.302 ohm, because M2's gm follows 1/R of the reference's rppd, 22.93 kohm at ss against 18.39 kohm at ff.
 
 .. list-table:: The branch at every corner and crossing
    :header-rows: 1
@@ -457,73 +514,73 @@ The walk started at 10 fingers, past the bound, and fell to 9 fingers, which it 
      - Resonance (GHz)
      - Sink (uA)
    * - tt
-     - 5.065
-     - 3.401
-     - 0.329
-     - 20.1
-     - 30.0
-     - 5.5824
-     - 41.04
+     - 6.394
+     - 4.407
+     - 0.311
+     - 18.5
+     - 26.9
+     - 5.6013
+     - 36.47
    * - ss
-     - 5.549
-     - 4.052
-     - 0.270
-     - 18.4
-     - 25.2
-     - 5.6193
-     - 41.23
-   * - ff
-     - 4.497
-     - 2.564
-     - 0.430
-     - 22.6
-     - 39.6
-     - 5.5389
-     - 38.95
-   * - ss_cold
-     - 4.551
-     - 3.100
-     - 0.319
+     - 7.104
+     - 5.312
+     - 0.252
+     - 16.7
      - 22.4
-     - 32.8
-     - 5.5818
-     - 27.33
+     - 5.6402
+     - 36.65
+   * - ff
+     - 5.560
+     - 3.258
+     - 0.414
+     - 21.2
+     - 36.2
+     - 5.5560
+     - 34.62
+   * - ss_cold
+     - 5.619
+     - 3.887
+     - 0.308
+     - 21.1
+     - 30.4
+     - 5.6041
+     - 24.29
    * - ff_hot
-     - 5.493
-     - 3.549
-     - 0.354
-     - 18.6
-     - 28.8
-     - 5.5804
-     - 55.05
+     - 7.042
+     - 4.723
+     - 0.329
+     - 16.8
+     - 25.1
+     - 5.5960
+     - 48.92
    * - ss_bcs
-     - 5.701
-     - 3.647
-     - 0.360
-     - 18.1
-     - 28.3
-     - 5.7063
-     - 49.14
+     - 7.247
+     - 4.791
+     - 0.339
+     - 16.5
+     - 25.0
+     - 5.7235
+     - 43.67
    * - ff_wcs
-     - 4.367
-     - 2.948
-     - 0.325
-     - 23.1
-     - 34.2
-     - 5.4537
-     - 32.71
+     - 5.437
+     - 3.745
+     - 0.311
+     - 21.5
+     - 31.2
+     - 5.4742
+     - 29.07
    * - ff_top
-     - 4.500
-     - 2.489
-     - 0.447
-     - 22.6
-     - 40.8
-     - 5.5409
-     - 40.44
+     - 5.563
+     - 3.168
+     - 0.431
+     - 21.2
+     - 37.2
+     - 5.5581
+     - 35.94
 
-Over the 30 samples at ff the net resistance ran from 2.327 to 2.710 ohm, the share from 0.400 to 0.481 and the effective Q from 37.5 to 43.6, with the sink's current from 36.20 to 43.76 uA. The worst share, 0.481 at ff_sample14, is within the bound of 0.5, and the net resistance is positive everywhere.
+Over the 30 samples at ff the net resistance ran from 2.928 to 3.456 ohm, the share from 0.379 to 0.472 and the effective Q from 34.1 to 40.3, with the sink's current from 31.61 to 39.70 uA. The worst share, 0.472 at ff_sample14, is within the bound of 0.5, and the net resistance is positive everywhere.
 
-The share's spread is the point of the constant-gm sink. An rppd-referenced sink, a diode of ten copy fingers under an rppd of l = 89.89 um that gives the same sink current at tt, cancels a share of 0.237 at ss and 0.517 at ff, 2.18 times. The constant-gm sink gives 0.270 and 0.430, 1.59 times.
+The share's spread is the point of the constant-gm sink. An rppd-referenced sink, a diode of ten copy fingers under an rppd of l = 89.89 um that gives the same sink current at tt, cancels a share of 0.222 at ss and 0.498 at ff, 2.24 times. The constant-gm sink gives 0.252 and 0.414, 1.64 times.
 
 The skirt
 ~~~~~~~~~
@@ -545,88 +602,128 @@ The simulated skirt is S21 of the block without the trap branch less S21 with it
      - 6.1 GHz, one-trap
      - 6.1 GHz, reactance
    * - tt
-     - 30.75
-     - 9.04
-     - 6.16
-     - 3.12
-     - 2.73
-     - 4.94
-     - 6.40
-     - 5.88
-   * - ss
-     - 31.36
-     - 7.74
-     - 5.80
-     - 3.07
-     - 2.61
-     - 5.81
-     - 7.07
-     - 6.45
-   * - ff
-     - 30.58
-     - 11.92
-     - 6.72
-     - 3.24
-     - 2.96
-     - 4.05
-     - 5.76
-     - 5.39
-   * - ss_cold
-     - 31.85
-     - 10.27
-     - 6.17
-     - 3.24
-     - 2.89
-     - 5.22
-     - 6.59
-     - 6.12
-   * - ff_hot
-     - 29.96
-     - 8.44
-     - 6.21
-     - 3.03
+     - 31.74
+     - 7.20
+     - 5.34
      - 2.63
-     - 4.68
-     - 6.23
-     - 5.69
-   * - ss_bcs
-     - 31.41
-     - 8.61
-     - 5.76
-     - 2.64
      - 2.20
-     - 7.18
-     - 8.39
-     - 7.74
-   * - ff_wcs
-     - 30.72
-     - 10.42
-     - 6.87
-     - 3.86
-     - 3.59
-     - 3.44
-     - 4.98
-     - 4.67
-   * - ff_top
-     - 30.38
-     - 12.21
+     - 4.54
+     - 5.97
+     - 5.34
+   * - ss
+     - 32.38
+     - 6.09
+     - 4.99
+     - 2.60
+     - 2.09
+     - 5.45
      - 6.66
-     - 3.19
-     - 2.92
-     - 4.01
-     - 5.73
-     - 5.38
+     - 5.92
+   * - ff
+     - 31.56
+     - 9.69
+     - 5.87
+     - 2.72
+     - 2.41
+     - 3.58
+     - 5.30
+     - 4.85
+   * - ss_cold
+     - 32.93
+     - 8.47
+     - 5.31
+     - 2.71
+     - 2.32
+     - 4.86
+     - 6.19
+     - 5.62
+   * - ff_hot
+     - 30.87
+     - 6.54
+     - 5.42
+     - 2.58
+     - 2.13
+     - 4.24
+     - 5.76
+     - 5.10
+   * - ss_bcs
+     - 32.43
+     - 6.77
+     - 5.00
+     - 2.23
+     - 1.77
+     - 6.68
+     - 7.91
+     - 7.16
+   * - ff_wcs
+     - 31.70
+     - 8.47
+     - 5.95
+     - 3.25
+     - 2.91
+     - 3.12
+     - 4.58
+     - 4.18
+   * - ff_top
+     - 31.36
+     - 9.90
+     - 5.81
+     - 2.68
+     - 2.37
+     - 3.55
+     - 5.28
+     - 4.84
 
-At 4.75 GHz ngspice's skirt lies 2.73 to 3.48 dB above the one-trap expression and 3.19 to 3.76 dB above the reactance expression, where D5 is not resistive (section The choice of L2). At 6.1 GHz both expressions lie above ngspice, the one-trap expression by 1.21 to 1.72 dB and the reactance expression by 0.56 to 1.37 dB. Where the notch sits high, as at ss_bcs, the skirt at 6.1 GHz grows to 7.18 dB, and where it sits low, as at ff_wcs, the skirt at 4.75 GHz grows to 6.87 dB.
+At 4.75 GHz ngspice's skirt lies 2.39 to 3.15 dB above the one-trap expression and 2.90 to 3.46 dB above the reactance expression. At 6.1 GHz both expressions lie above ngspice, the one-trap expression by 1.21 to 1.73 dB and the reactance expression by 0.47 to 1.29 dB. Where the notch sits high, as at ss_bcs, the skirt at 6.1 GHz grows to 6.68 dB, and where it sits low, as at ff_wcs, the skirt at 4.75 GHz grows to 5.95 dB.
 
 Window, MIM share and C2 doubled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The window is derived as for the passive trap (doc Front-end study, section Notch window and MIM share), with the follower branch's net resistance and inductance at ss in the one-resonator model. The first window, from the branch as walked, sets the tt notch. C2 is tuned so that the branch's resonance at tt sits where the spread of the corners and crossings about tt leaves equal margins to both edges. The crossings are part of that spread because ss transistors with bcs passives raise the branch's resonance above tt's and ff transistors with wcs passives lower it, 5.7063 and 5.4537 GHz against 5.5824 GHz in the branch table.
+The window is derived as for the passive trap (doc Front-end study, section Notch window and MIM share), with the follower branch's net resistance and inductance at ss in the one-resonator model. The first window, from the branch as walked, sets the centre. C2 is tuned so that the branch's resonance at tt sits where the spread of the corners and crossings about tt leaves equal margins to both edges. The crossings are part of that spread because ss transistors with bcs passives raise the branch's resonance above tt's and ff transistors with wcs passives lower it, 5.7235 and 5.4742 GHz against 5.6013 GHz in the branch table. The spread is −2.26% to +2.18% about tt, and its centre in the first window puts the branch at tt −0.07% from 5.6 GHz.
+
+C2 is then balanced on the block, because the window comes from the model at ss and the block's nodes and losses at the crossings differ from it. A golden-section search moves the branch's tt resonance over ±1% about the centre. Each trial tunes C2 to its offset on the follower bench and runs the block as a trial of the search does, the sp bench at tt, ss, ff and the five crossings and the noise bench at ss. Its figure is the block's least margin to the search's aims on S21, S11 and rejection_5g6 and to the row of rejection_5g6 at each crossing. The aims that C2 hardly moves, the supply current, K and NF, are left out, so that none of them sets a floor under which two offsets cannot be told apart. The search runs the centre, then two points of the bracket, then one point a round, seven trials in all, and keeps the trial with the greatest least margin, the first of equal ones.
+
+.. list-table:: Trials of the balance
+   :header-rows: 1
+
+   * - Trial
+     - Branch at tt from 5.6 GHz
+     - Least margin (dB)
+     - Where
+   * - 1
+     - −0.07%
+     - +0.07
+     - rejection_5g6 at ss_bcs
+   * - 2
+     - −0.31%
+     - −0.38
+     - rejection_5g6 at ff_wcs
+   * - 3
+     - +0.17%
+     - −0.61
+     - rejection_5g6 at ss_bcs
+   * - 4
+     - −0.60%
+     - −1.10
+     - rejection_5g6 at ff_wcs
+   * - 5
+     - −0.13%
+     - +0.08
+     - rejection_5g6 at ff_wcs
+   * - 6
+     - −0.02%
+     - −0.08
+     - rejection_5g6 at ss_bcs
+   * - 7
+     - −0.20%
+     - −0.09
+     - rejection_5g6 at ff_wcs
+
+In every trial the least margin falls on rejection_5g6 at ss_bcs or at ff_wcs, ss_bcs when the branch sits high and ff_wcs when it sits low. C2 tunes the branch at tt to −0.13% from 5.6 GHz, the best of the trials, with +0.08 dB on rejection_5g6 at ff_wcs.
 
 The MIM share of Ceq is C2 over C2 + Cgd + Cgb + Cgs·Cs/(Cgs + Cs), the device capacitances from the corner's tables at M2's current, entered at that current because the follower's source sits above the bulk. The bounds follow the passive trap's rules. The lower bound is judged at tt, ss and ff, where signoff judges the fault. The upper bound is judged at the corners and the crossings, each crossing taking the MIM spread of the corner with its passive corner, ss_bcs that of ff and ff_wcs that of ss.
 
-With the centred trap's loss at ss the window is −2.83% to +2.11%, with a peak of 13.06 dB at −0.25%. The corners' and crossings' spread is −2.29% to +2.20% about tt, and C2 puts the branch at tt at −0.31% from 5.6 GHz, the centre of the window for that spread.
+With the balanced trap's loss at ss the window is −2.12% to +1.89%, with a peak of 11.09 dB at +0.10%.
 
 .. list-table:: The notch at every corner
    :header-rows: 1
@@ -639,26 +736,26 @@ With the centred trap's loss at ss the window is −2.83% to +2.11%, with a peak
      - Miss
      - rejection_5g6, C2 doubled
    * - tt
-     - 5.5798 GHz
-     - −0.36%
-     - 11.9%
-     - 5.6747 GHz
-     - +1.70%
-     - 4.04 dB
+     - 5.5973 GHz
+     - −0.05%
+     - 11.0%
+     - 5.6950 GHz
+     - +1.74%
+     - 4.44 dB
    * - ss
-     - 5.6166 GHz
-     - +0.30%
-     - 13.3%
-     - 5.6985 GHz
-     - +1.46%
-     - 4.48 dB
+     - 5.6358 GHz
+     - +0.64%
+     - 12.3%
+     - 5.7206 GHz
+     - +1.50%
+     - 4.53 dB
    * - ff
-     - 5.5368 GHz
-     - −1.13%
-     - 10.6%
-     - 5.6467 GHz
-     - +1.99%
-     - 3.19 dB
+     - 5.5529 GHz
+     - −0.84%
+     - 9.8%
+     - 5.6653 GHz
+     - +2.02%
+     - 4.14 dB
 
 .. list-table:: The notch at the crossings
    :header-rows: 1
@@ -668,29 +765,31 @@ With the centred trap's loss at ss the window is −2.83% to +2.11%, with a peak
      - Offset
      - rejection_5g6, C2 doubled
    * - ss_cold
-     - 5.5794 GHz
-     - −0.37%
-     - 3.41 dB
+     - 5.6009 GHz
+     - +0.02%
+     - 3.56 dB
    * - ff_hot
-     - 5.5783 GHz
-     - −0.39%
-     - 4.50 dB
+     - 5.5918 GHz
+     - −0.15%
+     - 5.35 dB
    * - ss_bcs
-     - 5.7034 GHz
-     - +1.85%
-     - 9.81 dB
+     - 5.7185 GHz
+     - +2.12%
+     - 9.94 dB
    * - ff_wcs
-     - 5.4514 GHz
-     - −2.65%
-     - −0.52 dB
+     - 5.4710 GHz
+     - −2.30%
+     - 0.38 dB
    * - ff_top
-     - 5.5390 GHz
-     - −1.09%
-     - 3.25 dB
+     - 5.5552 GHz
+     - −0.80%
+     - 4.17 dB
 
-The tables hold no corner of the crossings, so the MIM share and the prediction are given at the three corners only. Every notch lies inside the window.
+The tables hold no corner of the crossings, so the MIM share and the prediction are given at the three corners only. The notches at the three corners and at ss_cold, ff_hot and ff_top lie inside the window. Those at ss_bcs, +2.12%, and ff_wcs, −2.30%, lie outside it.
 
-The MIM-share bounds are 3.5% (C2 doubled leaves the window at ff) to 15.7% (the notch stays inside at ff_wcs), and the share at tt, 11.9%, lies inside them. C2 doubled fails rejection_5g6 at tt, ss and ff, so the planted fault of the specification is caught at the corners. It also fails at every crossing but ss_bcs, where C2 doubled still meets rejection_5g6 with 9.81 dB. The predicted notch is equation 4 with Ceq above and the inductor model's effective inductance at the corner. It lies 1.46% to 1.99% above ngspice, within the 10% that fails the command.
+The MIM-share bounds are 2.6% (C2 doubled leaves the window at ff) to 6.6% (the notch stays inside at ss_bcs). The trap's share at tt, 11.0%, lies outside them. The block itself meets rejection_5g6 at every corner and crossing all the same, least at ff_wcs with 8.08 dB and at ss_bcs with 8.23 dB (section The crossings). The window and its bounds come from the one-resonator model at ss, and at ss_bcs and ff_wcs the block meets the row with its notch outside that window.
+
+C2 doubled fails rejection_5g6 at tt, ss and ff, with 4.44, 4.53 and 4.14 dB, so the planted fault of the specification is caught at the corners where signoff judges it. It also fails at ss_cold, ff_hot, ff_wcs and ff_top, and at ss_bcs C2 doubled still meets rejection_5g6 with 9.94 dB. The predicted notch is equation 4 with Ceq above and the inductor model's effective inductance at the corner. It lies 1.50% to 2.02% above ngspice, within the 10% that fails the command.
 
 The block at the corners
 ------------------------
@@ -701,36 +800,40 @@ The block at the corners
    * - Figure
      - Value
    * - S11 low band worst (dB)
-     - −10.67 / −9.69 / −10.20
+     - −11.04 / −9.94 / −10.60
    * - S11 high band worst (dB)
-     - −9.32 / −9.27 / −9.33
+     - −9.50 / −9.46 / −9.49
    * - S21 low band least (dB)
-     - 13.31 / 13.48 / 12.47
+     - 14.35 / 14.50 / 13.55
    * - S21 high band least (dB)
-     - 11.57 / 11.04 / 11.49
+     - 11.70 / 11.22 / 11.61
+   * - NF low band worst (dB)
+     - 4.53 / 4.97 / 4.13
+   * - NF high band worst (dB)
+     - 3.51 / 4.07 / 2.95
    * - NF 3.1, 4.75, 6.1 and 10.6 GHz at tt (dB)
-     - 4.54, 2.85, 2.82, 3.51
+     - 4.53, 2.84, 2.81, 3.51
    * - NF 3.1, 4.75, 6.1 and 10.6 GHz at ss (dB)
-     - 4.98, 3.33, 3.30, 4.08
+     - 4.97, 3.32, 3.30, 4.07
    * - NF 3.1, 4.75, 6.1 and 10.6 GHz at ff (dB)
-     - 4.14, 2.36, 2.34, 2.96
+     - 4.13, 2.35, 2.33, 2.95
    * - rejection_5g6 (dB)
-     - 14.33 / 12.79 / 14.53
+     - 12.55 / 10.58 / 13.89
    * - rejection_2g4 (dB)
-     - 11.73 / 9.48 / 9.08
+     - 12.60 / 10.31 / 10.05
    * - supply current (mA)
-     - 7.25 / 7.25 / 6.87
+     - 7.24 / 7.25 / 6.87
    * - K least, to 20 GHz
-     - 1.851 / 1.882 / 1.740
+     - 1.750 / 1.778 / 1.641
 
-The block misses only the stretch row s12_both_bands at each corner. The NF figures are nominal, and the NF rows take 30 mismatch samples at each corner, which this command does not run. iip3_7g is not simulated. The NF cross-check of the noise bench against the sp bench's transfer gives −0.000 dB at each corner. The supply current at ff, 6.87 mA, holds the sink's 38.95 uA and the reference's 10.45 uA of the follower and reference benches.
+The block misses only the stretch row s12_both_bands at each corner. The NF figures are nominal, and the NF rows take 30 mismatch samples at each corner, which this command does not run. iip3_7g is not simulated. The NF cross-check of the noise bench against the sp bench's transfer gives −0.000 dB at each corner. The supply current at ff, 6.87 mA, holds the sink's 34.62 uA and the reference's 10.45 uA of the follower and reference benches.
 
-The same run prints the front-end choice's design with its first-cut stages and passive trap. Against it the least S21 at tt, ss and ff rose from 4.01, 2.48 and 5.46 dB to 13.31, 13.48 and 12.47 dB in the low band, and from 1.69, 0.61 and 2.71 dB to 11.57, 11.04 and 11.49 dB in the high band. NF at 3.1 GHz fell from 6.39, 7.20 and 5.48 dB to 4.54, 4.98 and 4.14 dB, and the least K rose from 0.372, 0.551 and 0.221 to 1.851, 1.882 and 1.740.
+The same run prints the front-end choice's design with its first-cut stages and passive trap. Against it the least S21 at tt, ss and ff rose from 4.01, 2.48 and 5.46 dB to 14.35, 14.50 and 13.55 dB in the low band, and from 1.69, 0.61 and 2.71 dB to 11.70, 11.22 and 11.61 dB in the high band. NF at 3.1 GHz fell from 6.39, 7.20 and 5.48 dB to 4.53, 4.97 and 4.13 dB, and the least K rose from 0.372, 0.551 and 0.221 to 1.750, 1.778 and 1.641.
 
 The crossings
 -------------
 
-The sizer runs the sp bench on the schematic at the five crossings. Each crossing's deck takes its MOS corner, its passive corner, its temperature and its supply. ff_top is ff at −40 °C with bcs passives at 1.26 V, the top of the supply range.
+The sizer runs the sp and noise benches on the schematic at the five crossings. Each crossing's deck takes its MOS corner, its passive corner, its temperature and its supply. ff_top is ff at −40 °C with bcs passives at 1.26 V, the top of the supply range.
 
 .. list-table:: The block at the crossings
    :header-rows: 1
@@ -748,67 +851,79 @@ The sizer runs the sp bench on the schematic at the five crossings. Each crossin
      - ff, wcs, −40 °C, 1.2 V
      - ff, bcs, −40 °C, 1.26 V
    * - S11 low band worst (dB)
-     - −7.94
-     - −11.36
-     - −10.48
-     - −8.78
-     - −10.49
-   * - S11 high band worst (dB)
-     - −9.29
+     - −8.18
+     - −11.65
+     - −10.75
      - −9.10
-     - −9.55
-     - −8.95
-     - −9.36
+     - −10.91
+   * - S11 high band worst (dB)
+     - −9.49
+     - −9.24
+     - −9.71
+     - −9.14
+     - −9.52
    * - S21 low band least (dB)
-     - 13.07
-     - 12.70
-     - 12.90
-     - 12.72
-     - 12.84
+     - 14.17
+     - 13.69
+     - 13.88
+     - 13.86
+     - 13.91
    * - S21 high band least (dB)
-     - 10.45
-     - 11.81
-     - 9.45
-     - 10.87
-     - 11.82
+     - 10.59
+     - 11.93
+     - 10.14
+     - 11.01
+     - 11.94
+   * - NF low band worst (dB)
+     - 3.61
+     - 5.68
+     - 6.01
+     - 3.40
+     - 4.07
+   * - NF high band worst (dB)
+     - 3.05
+     - 4.01
+     - 4.16
+     - 2.94
+     - 2.89
    * - rejection_5g6 (dB)
-     - 14.61
-     - 14.45
-     - 9.79
-     - 8.36
-     - 14.76
+     - 13.15
+     - 12.46
+     - 8.23
+     - 8.08
+     - 14.14
    * - rejection_2g4 (dB)
-     - 10.34
-     - 9.19
-     - 9.49
-     - 8.41
-     - 9.08
+     - 11.25
+     - 10.04
+     - 10.39
+     - 9.28
+     - 10.04
    * - supply current (mA)
      - 5.01
-     - 9.54
-     - 8.58
+     - 9.53
+     - 8.57
      - 5.80
-     - 7.17
+     - 7.16
    * - K least, to 20 GHz
-     - 1.208
-     - 2.653
-     - 2.473
-     - 1.260
-     - 1.708
+     - 1.123
+     - 2.526
+     - 2.343
+     - 1.180
+     - 1.612
    * - cancelled share
-     - 0.319
-     - 0.354
-     - 0.360
-     - 0.325
-     - 0.447
+     - 0.308
+     - 0.329
+     - 0.339
+     - 0.311
+     - 0.431
    * - rows missed
-     - s11_low_band, s12_both_bands
-     - none
-     - s21_high_band, s12_both_bands
+     - s12_both_bands
+     - nf_low_band, s12_both_bands
+     - nf_low_band, s12_both_bands
      - s12_both_bands
      - s12_both_bands
 
-ss_cold misses s11_low_band at −7.94 dB and ss_bcs misses s21_high_band at 9.45 dB. Every crossing meets rejection_5g6, rejection_2g4 and supply_current. rejection_5g6 is least at ff_wcs, 8.36 dB against the sizer's aim of 9 dB, and the supply current is greatest at ff_hot, 9.54 mA. These stay in the pending list as okanotch:crossings. The NF bench is not run at the crossings.
+The NF at the crossings is nominal and is judged against the row's 5.5 dB, although the row itself takes 30 mismatch samples at tt, ss and ff. ff_hot and ss_bcs miss nf_low_band, with 5.68 and 6.01 dB. Every other binding row is met at every corner and crossing, and the stretch row s12_both_bands is missed at all of them. rejection_5g6 is least at ff_wcs, 8.08 dB, and at ss_bcs, 8.23 dB, against the sizer's aim of 9 dB. The supply current is greatest at ff_hot, 9.53 mA. These stay in the pending list as okanotch:crossings.
 
 Gain budget
 -----------
@@ -828,43 +943,43 @@ The budget runs an ac analysis of the sized netlist with a 50 ohm source of 1 V 
      - skirt 2.4
      - skirt 5.6
    * - 3.1
-     - 1.67
-     - 10.88
-     - −1.51
-     - 10.31
+     - 1.65
+     - 11.16
+     - −1.59
+     - 10.94
      - −3.65
-     - 17.69
-     - 0.06
-     - 2.88
+     - 18.50
+     - 0.01
+     - 2.29
    * - 4.75
-     - 0.87
-     - 13.15
-     - −0.97
-     - 1.73
+     - 0.81
+     - 13.17
+     - −1.02
+     - 2.83
      - −1.29
-     - 13.48
-     - −0.61
-     - 5.80
+     - 14.50
+     - −0.59
+     - 4.99
    * - 6.1
-     - −1.01
+     - −1.02
      - 14.35
-     - −0.94
-     - −0.94
+     - −0.96
+     - −0.37
      - −0.41
-     - 11.04
-     - −0.14
-     - 5.81
+     - 11.58
+     - −0.13
+     - 5.45
    * - 10.6
-     - 0.49
-     - 5.32
-     - −1.31
-     - 6.77
+     - 0.52
+     - 5.34
+     - −1.32
+     - 6.86
      - −0.19
-     - 11.08
+     - 11.22
      - −0.10
-     - −0.19
+     - −0.10
 
-``okanotch size uwb_lna`` prints the same table at tt and ff. At ss the pair gives 10.88 to 14.35 dB up to 6.1 GHz and 5.32 dB at 10.6 GHz. The buffer gives 10.31 and 6.77 dB at 3.1 and 10.6 GHz, and 1.73 and −0.94 dB at 4.75 and 6.1 GHz, where the 5.6 GHz trap's skirt takes 5.80 and 5.81 dB.
+``okanotch size uwb_lna`` prints the same table at tt and ff. At ss the pair gives 11.16 to 14.35 dB up to 6.1 GHz and 5.34 dB at 10.6 GHz. The buffer gives 10.94 and 6.86 dB at 3.1 and 10.6 GHz, and 2.83 and −0.37 dB at 4.75 and 6.1 GHz, where the 5.6 GHz trap's skirt takes 4.99 and 5.45 dB.
 
 Noise cascade
 -------------
@@ -913,11 +1028,11 @@ The cascade runs one noise analysis at ss at each band edge, with the source res
      - 1.55
      - 1.58
      - 2.50
-     - 4.85
-     - 4.98
-     - 4.98
-     - 4.98
-     - 4.98
+     - 4.84
+     - 4.97
+     - 4.97
+     - 4.97
+     - 4.97
    * - 4.75
      - 0.34
      - 0.55
@@ -925,16 +1040,16 @@ The cascade runs one noise analysis at ss at each band edge, with the source res
      - 1.56
      - 3.19
      - 3.31
-     - 3.33
-     - 3.33
-     - 3.33
+     - 3.32
+     - 3.32
+     - 3.32
    * - 6.1
      - 0.25
      - 0.47
      - 0.52
      - 1.53
      - 3.02
-     - 3.23
+     - 3.22
      - 3.30
      - 3.30
      - 3.30
@@ -944,12 +1059,12 @@ The cascade runs one noise analysis at ss at each band edge, with the source res
      - 0.61
      - 1.84
      - 3.41
-     - 4.08
-     - 4.08
-     - 4.08
-     - 4.08
+     - 4.07
+     - 4.07
+     - 4.07
+     - 4.07
 
-The pair adds the most at every edge, from 2.50 to 4.85 dB at 3.1 GHz. The bias and the other instances add nothing at two decimals.
+The pair adds the most at every edge, from 2.50 to 4.84 dB at 3.1 GHz. The bias and the other instances add nothing at two decimals.
 
 Stage bias
 ----------
@@ -978,7 +1093,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 7.089
      - 0.1077
      - 0.1054
-     - 7.247
+     - 7.243
    * - ss
      - 244
      - 244
@@ -988,7 +1103,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 7.090
      - 0.1113
      - 0.1095
-     - 7.253
+     - 7.248
    * - ff
      - 335
      - 335
@@ -998,7 +1113,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 6.728
      - 0.0966
      - 0.0960
-     - 6.874
+     - 6.870
    * - ss_cold
      - 302
      - 302
@@ -1008,7 +1123,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 4.904
      - no table
      - 0.0719
-     - 5.011
+     - 5.008
    * - ff_hot
      - 218
      - 218
@@ -1018,7 +1133,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 9.323
      - no table
      - 0.1428
-     - 9.536
+     - 9.530
    * - ss_bcs
      - 207
      - 207
@@ -1028,7 +1143,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 8.383
      - no table
      - 0.1332
-     - 8.580
+     - 8.574
    * - ff_wcs
      - 364
      - 364
@@ -1038,7 +1153,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 5.681
      - no table
      - 0.0789
-     - 5.801
+     - 5.798
    * - ff_top
      - 385
      - 385
@@ -1048,7 +1163,7 @@ The stage bias runs an operating point at every corner and crossing. Headroom is
      - 7.019
      - no table
      - 0.0980
-     - 7.168
+     - 7.164
 
 The reference branch is Mref's current, which the copy feeds, and the stack is M5's current, which the pair carries too.
 
@@ -1064,42 +1179,42 @@ Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports a
      - Least K
      - At (GHz)
    * - tt
-     - 1.851
-     - 3.79
+     - 1.750
+     - 3.78
    * - ss
-     - 1.882
-     - 3.80
+     - 1.778
+     - 3.79
    * - ff
-     - 1.740
-     - 3.76
+     - 1.641
+     - 3.75
    * - ss_cold
-     - 1.208
-     - 3.55
+     - 1.123
+     - 3.52
    * - ff_hot
-     - 2.653
+     - 2.526
      - 4.03
    * - ss_bcs
-     - 2.473
+     - 2.343
      - 4.04
    * - ff_wcs
-     - 1.260
-     - 3.51
+     - 1.180
+     - 3.49
    * - ff_top
-     - 1.708
-     - 3.76
+     - 1.612
+     - 3.74
 
 Tests
 -----
 
-tests/trap.test holds the reference, the share's bounds and the skirt.
+tests/trap.test holds the reference, the share's bounds, the skirt and the balance's golden-section search.
 
 .. list-table::
    :header-rows: 1
 
    * - Test
      - Holds
-   * - trap-reference-hand
-     - the weak-inversion expression against a hand calculation
+   * - trap-reference-hand, -ratio-one, -garbled
+     - the weak-inversion expression against a hand calculation, and a ratio of 1 and a garbled resistance, which fail
    * - trap-reference-corners
      - ngspice's gm·R of the unit device within 10% of ln K at tt, and the copy current at ss and ff within 15% of tt's
    * - trap-startup-step
@@ -1118,8 +1233,10 @@ tests/trap.test holds the reference, the share's bounds and the skirt.
      - a crossing missing from the sp figures, which fails, and the corner lines of a crossing's deck
    * - trap-skirt-hand, -eight, -garbled, -negative
      - the one-trap expression against hand calculations, and refused inputs
+   * - trap-golden-inside, -either-side, -start, -rounds, -garbled
+     - a peak inside the bracket, found within 0.2% after six rounds of seven trials, peaks below and above the start, a peak at the start, which keeps the start, and fewer than two rounds and a trial without its value, which fail
 
-tests/gain.test holds the MIM bound, the search's margins and steps, the limits of the L2 choice, the reactance expression, stability, headroom and the netlists without a trap.
+tests/gain.test holds the MIM bound, the search's margins, their comparison and its steps, the limits and the pick of the L2 choice, the reactance expression, stability, headroom and the netlists without a trap.
 
 .. list-table::
    :header-rows: 1
@@ -1132,10 +1249,14 @@ tests/gain.test holds the MIM bound, the search's margins and steps, the limits 
      - the margins of a least and a greatest figure, an NF aim read from the noise figures, and refused figures and senses
    * - gain-least-order, -equal, -none
      - the least margin in either order, the first of equal ones, and no margins
+   * - gain-better-least, -next, -step, -counts
+     - a raised least margin, which wins either way round, a next margin that decides with the least within the step, margins within the step, which do not win, and margins of unequal counts, which fail
    * - gain-neighbours-ends, -off
      - a lever at the end of its ladder, which steps one way only, and a lever off its ladder, which fails
    * - gain-limits-at, -rejection, -s11, -upper, -lower, -cancelled, -resonance, -missing
      - every limit of the L2 choice met exactly and each one just missed, and figures without the self-resonance
+   * - gain-pick-smallest, -lift, -rows, -row-edge, -fewest, -missing, -none
+     - the smallest candidate within every limit that lifts 6.1 GHz, the most lift in either order when none lifts, a block that meets every row where no candidate is within every limit, a row margin just under zero, which does not count as met, the fewest misses and the first of equal ones, and a candidate without its row margin and no judged candidate, which fail
    * - gain-worst-order, -equal, -missing
      - the least rejection in either order, the first named of equal ones, and a case without its figure
    * - gain-lift-order, -missing
@@ -1144,6 +1265,8 @@ tests/gain.test holds the MIM bound, the search's margins and steps, the limits 
      - the reactance expression against a hand calculation, 6.836 dB at 6.1 GHz for 33 ohm and 2.8 nH at 5.6 GHz, the same skirt for x of either sign, and x of zero, which fails
    * - gain-stable-span, -order, -above, -garbled, -empty
      - the least K, its frequency and the span below 1, the least of unequal minima in either order, K of exactly 1, and refused points
+   * - gain-stable-pad
+     - K of a matched 6 dB pad from the stability run and from the sp bench, against 2.1161 by hand, which runs ngspice
    * - gain-headroom-past, -missing
      - a device 1 mV under 50 mV, which is named, one at 50 mV, which is not, and an operating point without M5
    * - gain-without-missing, gain-without-l1

@@ -219,6 +219,17 @@ test gain-stable-span {least K, its frequency and the span below 1} -body {
     okanotch::gain::stable {{1e9 3.0} {12e9 0.9} {14e9 0.1} {16e9 0.8} {18e9 1.2}}
 } -result {least 0.1 frequency 14e9 span {12e9 16e9}}
 
+test gain-stable-pad {K of a matched 6 dB pad by hand and by the sp bench} -body {
+
+    # S11 = S22 = 0 and S21 = S12 = s = 10^(-6/20) = 0.501187, so delta = -s^2 and
+    # K = (1 + s^4)/(2 s^2) = 1.063096/0.502377 = 2.1161; the sp bench prints k_min to six digits
+    set cell [file join $root tests cases lna pad.spice]
+    set work [file join $root build tests gain]
+    set found [okanotch::gain::stable [okanotch::gain::Stability $cell tt [file join $work stability]]]
+    set bench [okanotch::lna::run [file join $root benches uwb_lna_sp.spice] $cell tt [file join $work sp]]
+    list [format %.4f [dict get $found least]] [expr {abs([dict get $found least] - [dict get $bench k_min]) < 1e-5}] [dict get $found span]
+} -result {2.1161 1 {}}
+
 test gain-stable-order {the least of unequal minima, either way round} -body {
     list [dict get [okanotch::gain::stable {{1e9 0.5} {2e9 0.7}}] frequency] [dict get [okanotch::gain::stable {{1e9 0.7} {2e9 0.5}}] frequency]
 } -result {1e9 2e9}
