@@ -22,18 +22,10 @@ namespace eval okanotch::budget {
     variable slack 1.0
 }
 
-# corner or crossing
-proc okanotch::budget::Corner {corner} {
-    set crossings $okanotch::cancel::crossings
-    if {![dict exists $okanotch::predict::corners $corner] && ![dict exists $crossings $corner]} {
-        error "unknown corner '$corner': the corners are [join [dict keys $okanotch::predict::corners] {, }] and the crossings [join [dict keys $crossings] {, }]"
-    }
-}
-
 # corner lines, the cell and the ports of a deck
 proc okanotch::budget::Circuit {title cellfile corner load} {
     variable cell
-    Corner $corner
+    okanotch::lna::corner $corner
     if {![file readable $cellfile]} {
         error "no netlist $cellfile"
     }

@@ -36,13 +36,18 @@ proc okanotch::lna::Kind {bench} {
     return $kind
 }
 
-# deck of one bench on a netlist of the LNA at a corner
-proc okanotch::lna::deck {bench cellfile corner} {
-    variable cell
+# a corner or a crossing, or a failure naming them all
+proc okanotch::lna::corner {corner} {
     set crossings $okanotch::cancel::crossings
     if {![dict exists $okanotch::predict::corners $corner] && ![dict exists $crossings $corner]} {
         error "unknown corner '$corner': the corners are [join [dict keys $okanotch::predict::corners] {, }] and the crossings [join [dict keys $crossings] {, }]"
     }
+}
+
+# deck of one bench on a netlist of the LNA at a corner
+proc okanotch::lna::deck {bench cellfile corner} {
+    variable cell
+    corner $corner
     foreach {what path} [list bench $bench netlist $cellfile] {
         if {![file readable $path]} {
             error "no $what $path"
