@@ -5,12 +5,13 @@ TCLSH ?= tclsh
 SIGNOFF_CONFIGS = spiral_test uwb_lna ism_lna
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout extract tables compact-tables benchmark fastcap compare paper study size signoff test clean
+.PHONY: all layout extract tables compact-tables benchmark fastcap compare paper study size figures signoff test clean
 
 all: layout extract
 	$(TCLSH) sizer/okanotch spiral
 	$(TCLSH) sizer/okanotch compare trap_2g4 trap_5g6
 	$(TCLSH) sizer/okanotch size uwb_lna
+	signoff run signoff/uwb_lna.toml
 
 layout: build/gds/spiral_test.gds
 
@@ -49,6 +50,9 @@ study:
 size:
 	$(TCLSH) sizer/okanotch size uwb_lna
 
+figures:
+	$(TCLSH) sizer/okanotch figures uwb_lna
+
 # FastCap2 solves outside CI, committed as tables/fastcap_spirals.csv and tables/fastcap_sidewall.csv
 fastcap:
 	$(TCLSH) sizer/okanotch fastcap -sidewall
@@ -56,6 +60,7 @@ fastcap:
 
 signoff: layout extract
 	signoff run signoff/spiral_test.toml
+	signoff run signoff/uwb_lna.toml
 
 # every signoff run goes ahead before the verdict, so that CI prints them all
 test: layout extract

@@ -40,11 +40,15 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let k_min = vecmin(k)
 
-* S21 at the band edges
+* S21 and S11 at the band edges
 let s21_3g1_db = s21_db[300]
 let s21_4g75_db = s21_db[465]
 let s21_6g1_db = s21_db[600]
 let s21_10g6_db = s21_db[1050]
+let s11_3g1_db = s11_db[300]
+let s11_4g75_db = s11_db[465]
+let s11_6g1_db = s11_db[600]
+let s11_10g6_db = s11_db[1050]
 
 echo s21_low_min_db = $&s21_low_min_db
 echo s21_high_min_db = $&s21_high_min_db
@@ -58,5 +62,9 @@ echo s21_3g1_db = $&s21_3g1_db
 echo s21_4g75_db = $&s21_4g75_db
 echo s21_6g1_db = $&s21_6g1_db
 echo s21_10g6_db = $&s21_10g6_db
+echo s11_3g1_db = $&s11_3g1_db
+echo s11_4g75_db = $&s11_4g75_db
+echo s11_6g1_db = $&s11_6g1_db
+echo s11_10g6_db = $&s11_10g6_db
 .endc
 .end

@@ -238,8 +238,8 @@ The review of the change that let the sizer choose L2 with the gain stages (the 
    * - H4
      - C2 is centred on the schematic, and a larger L2 makes the notch more sensitive to gate wiring and to the inductor model's capacitances.
      - moves the notch after layout
-     - L2's self-resonance in the model is held at 14 GHz or above as a limit of the choice. C2 is centred again with the extracted gate capacitance in the trap cell's step.
-     - tests/gain.test (gain-limits-resonance). The chosen spiral resonates at 14.15 GHz in the model. The centring with extracted capacitance is the trap cell's step.
+     - L2's self-resonance in the model is held at 14 GHz or above as a limit of the choice. The sizer runs the K sweep and the kick on the chosen L2's block at every corner and crossing. C2 is centred again with the extracted gate capacitance in the trap cell's step.
+     - tests/gain.test (gain-limits-resonance), tests/kick.test. The chosen spiral resonates at 14.15 GHz in the model, and its block's kick decays at every case (doc Gain, section Kick). The centring with extracted capacitance is the trap cell's step.
    * - H5
      - The aim of an effective Q of about 30 at ss has no design point with the spirals here, because the share bound holds the effective Q at ss to about 1.4 times the passive Q.
      - sets an unreachable aim

@@ -52,7 +52,7 @@ With the 5.6 GHz trap at the gate node, L1 lies beside the trap branch, and X se
 Testbenches
 -----------
 
-benches/uwb_lna_sp.spice and benches/uwb_lna_noise.spice follow signoff's deck convention, so that signoff judges the same figures once the block is signed off. The sp bench sweeps 0.1 to 20 GHz in 10 MHz steps, so every band edge is a sample, and prints the figures of the locked rows and S21 at the four band edges. The noise bench drives RFIN from a 50 ohm source into a noiseless 50 ohm load.
+benches/uwb_lna_sp.spice and benches/uwb_lna_noise.spice follow signoff's deck convention, and signoff runs them on the block's hand-written netlist (doc Gain, section The netlist). The sp bench sweeps 0.1 to 20 GHz in 10 MHz steps, so every band edge is a sample, and prints the figures of the locked rows and S21 and S11 at the four band edges. The noise bench drives RFIN from a 50 ohm source into a noiseless 50 ohm load.
 
 NF is referred to a 290 K source at every corner. The source resistor carries dtemp equal to 16.85 °C less the corner temperature, and the output noise is divided by 4k·290·50 times the squared transfer from the source's emf. ngspice 45 gives zero noise for ``dtemp={16.85-temper}`` on an instance, so the bench reads the corner temperature from a behavioural thermometer in the operating point and sets dtemp with ``alter``.
 

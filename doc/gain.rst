@@ -1,9 +1,9 @@
 Gain
 ====
 
-The front-end choice put uwb_lna's 5.6 GHz trap at the buffer's drain (doc Front-end study, section Choice). ``okanotch size uwb_lna`` stacks the buffer on the noise-cancelling pair and sizes the gain stages by a search over their levers. It then chooses L2 with the stages, searches the stages again with the chosen trap, tunes the loss-cancelled trap again on them, runs the block at the corners and crossings, prints its gain budget, noise cascade, stage bias and stability, and writes design/uwb_lna.sizes.spice. The design intent is in the plan, section Gain.
+The front-end choice put uwb_lna's 5.6 GHz trap at the buffer's drain (doc Front-end study, section Choice). ``okanotch size uwb_lna`` stacks the buffer on the noise-cancelling pair and sizes the gain stages by a search over their levers. It then chooses L2 with the stages, searches the stages again with the chosen trap, tunes the loss-cancelled trap again on them, writes design/uwb_lna.sizes.spice, and runs the hand-written netlist netlist/uwb_lna.spice, which reads those sizes, for its gain budget, noise cascade, stage bias, stability, figures at the corners and crossings, and kick. The design intent is in the plan, section Gain.
 
-Every figure in this document comes from one run of ``okanotch size uwb_lna`` on the committed sources, the run that wrote the committed design/uwb_lna.sizes.spice.
+Every figure in this document comes from one run of ``okanotch size uwb_lna`` on the committed sources, the run that wrote the committed design/uwb_lna.sizes.spice, except those of section Signoff on the schematic, which come from ``signoff run signoff/uwb_lna.toml``.
 
 The gain stages
 ---------------
@@ -791,6 +791,31 @@ The MIM-share bounds are 2.6% (C2 doubled leaves the window at ff) to 6.6% (the 
 
 C2 doubled fails rejection_5g6 at tt, ss and ff, with 4.44, 4.53 and 4.14 dB, so the planted fault of the specification is caught at the corners where signoff judges it. It also fails at ss_cold, ff_hot, ff_wcs and ff_top, and at ss_bcs C2 doubled still meets rejection_5g6 with 9.94 dB. The predicted notch is equation 4 with Ceq above and the inductor model's effective inductance at the corner. It lies 1.50% to 2.02% above ngspice, within the 10% that fails the command.
 
+The netlist
+-----------
+
+netlist/uwb_lna.spice is the block's hand-written netlist, one device a line. It includes design/uwb_lna.sizes.spice and takes every size from it as a parameter, so the file does not change when the sizer sizes the block again. The constant-gm reference is its own subcircuit, constant_gm, in the same file. The three stack MIMs are three instances, as the layout will draw them, and stack_count in the sizes file gives their number.
+
+The sizer writes the sizes file first and then runs the netlist, so a failing run leaves the new sizes written. Before a run it checks that the netlist reads every size and no other parameter, and that each count of the sizes file matches the instances that read its width. The generated netlists of the study and the search stay in build/.
+
+The netlist is read by these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reader
+     - Runs
+   * - ``okanotch size uwb_lna``
+     - the gain budget, the noise cascade, the stage bias, K, the sp, noise and kick benches at the corners and crossings
+   * - ``okanotch figures uwb_lna``
+     - the sp, noise and kick benches at the corners and crossings, without sizing again
+   * - ``signoff run signoff/uwb_lna.toml``
+     - the sp and noise benches at tt, ss and ff, NF on 30 mismatch samples, as the schematic of every row
+   * - tests/schematic.test
+     - the sp bench at tt beside the generated netlist of the same sizes
+
+ngspice 45 may resolve a nested include's relative path against the folder of an earlier include rather than the including file's. The sizer therefore writes the netlist's text into each deck with the include made absolute. Signoff includes the schematic with the project's inductor model first, and models/ and netlist/ lie side by side, so both folders give the same sizes file.
+
 The block at the corners
 ------------------------
 
@@ -833,7 +858,7 @@ The same run prints the front-end choice's design with its first-cut stages and 
 The crossings
 -------------
 
-The sizer runs the sp and noise benches on the schematic at the five crossings. Each crossing's deck takes its MOS corner, its passive corner, its temperature and its supply. ff_top is ff at −40 °C with bcs passives at 1.26 V, the top of the supply range.
+The sizer runs the sp and noise benches on netlist/uwb_lna.spice at the five crossings. Each crossing's deck takes its MOS corner, its passive corner, its temperature and its supply. ff_top is ff at −40 °C with bcs passives at 1.26 V, the top of the supply range.
 
 .. list-table:: The block at the crossings
    :header-rows: 1
@@ -924,6 +949,53 @@ The sizer runs the sp and noise benches on the schematic at the five crossings. 
      - s12_both_bands
 
 The NF at the crossings is nominal and is judged against the row's 5.5 dB, although the row itself takes 30 mismatch samples at tt, ss and ff. ff_hot and ss_bcs miss nf_low_band, with 5.68 and 6.01 dB. Every other binding row is met at every corner and crossing, and the stretch row s12_both_bands is missed at all of them. rejection_5g6 is least at ff_wcs, 8.08 dB, and at ss_bcs, 8.23 dB, against the sizer's aim of 9 dB. The supply current is greatest at ff_hot, 9.53 mA. These stay in the pending list as okanotch:crossings.
+
+Signoff on the schematic
+------------------------
+
+signoff/uwb_lna.toml names netlist/uwb_lna.spice as the schematic of the cell uwb_lna, with the sp and noise benches, the project's inductor model and no layout yet. signoff judges each row as ROW/schematic at tt, ss and ff, and the NF rows on 30 fixed-seed mismatch samples at each corner. Each row itself fails because the block has no layout to extract, and each stays in the pending list with that reason. The verdict is SIGNOFF OPEN.
+
+.. list-table:: Rows on the schematic, ``signoff run signoff/uwb_lna.toml``, tt / ss / ff
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - s21_low_band (dB)
+     - at least 10
+     - 14.35 / 14.50 / 13.55
+   * - s21_high_band (dB)
+     - at least 10
+     - 11.70 / 11.22 / 11.61
+   * - nf_low_band (dB), greatest of 30 samples
+     - at most 5.5
+     - 4.77 / 5.17 / 4.40
+   * - nf_high_band (dB), greatest of 30 samples
+     - at most 5.5
+     - 3.69 / 4.24 / 3.15
+   * - s11_low_band (dB)
+     - at most −8
+     - −11.04 / −9.94 / −10.60
+   * - s11_high_band (dB)
+     - at most −8
+     - −9.50 / −9.46 / −9.49
+   * - rejection_5g6 (dB)
+     - at least 8
+     - 12.55 / 10.58 / 13.89
+   * - rejection_2g4 (dB)
+     - at least 6
+     - 12.60 / 10.31 / 10.05
+   * - supply_current (mA)
+     - at most 10
+     - 7.24 / 7.25 / 6.87
+   * - s12_both_bands (dB), stretch
+     - at most −30
+     - −28.90 / −28.76 / −28.71
+   * - stability_k, stretch
+     - at least 1
+     - 1.75 / 1.78 / 1.64
+
+The schematic meets every binding row at every corner. The least NF samples are 4.40, 4.85 and 3.98 dB in the low band and 3.38, 3.95 and 2.83 dB in the high band, and the greatest sample lies 0.17 to 0.27 dB over the nominal NF of its band and corner (section The block at the corners). The stretch row s12_both_bands is missed, and iip3_7g has no bench yet.
 
 Gain budget
 -----------
@@ -1170,7 +1242,7 @@ The reference branch is Mref's current, which the copy feeds, and the stack is M
 Stability
 ---------
 
-Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports and forms Rollett's K from the S-parameters. K is below 1 nowhere from 0.1 to 20 GHz at any corner or crossing, so the stretch row stability_k is met. The command runs no kick transient.
+Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports and forms Rollett's K from the S-parameters. K is below 1 nowhere from 0.1 to 20 GHz at any corner or crossing, so the stretch row stability_k is met. K judges only the ports, and section Kick judges the inner nodes.
 
 .. list-table:: Least K
    :header-rows: 1
@@ -1202,6 +1274,73 @@ Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports a
    * - ff_top
      - 1.612
      - 3.74
+
+Kick
+----
+
+The loss-cancelled trap is a negative resistance in series with L2, and K judges only the ports, so a resonance inside the block could ring on or grow while K holds. benches/uwb_lna_kick.spice checks the inner nodes. From the operating point, with 50 ohm at both ports, it drives 1 mA for 40 ps, with 10 ps edges, into D5 at 0.2 ns and into Z at 10.2 ns. It measures the peak-to-peak voltage of the kicked node over five periods of 5.6 GHz (178.57 ps) from one period after the kick ends, and again over five periods from 41 periods after it.
+
+The ringing decays when the late peak-to-peak is at most half the early one, so a ring at 5.6 GHz whose Q is above about 180 fails. An early peak-to-peak under 1 mV shows that the kick did not reach the node, and the check fails. The sizer fails where the ringing does not decay at either node at any corner or crossing.
+
+.. list-table:: Kick, ``okanotch size uwb_lna``
+   :header-rows: 1
+
+   * - Case
+     - D5 early (mV)
+     - D5 late (uV)
+     - Z early (mV)
+     - Z late (uV)
+     - Decays
+   * - tt
+     - 29.099
+     - 0.0034
+     - 6.904
+     - 1.4769
+     - yes
+   * - ss
+     - 27.000
+     - 0.0030
+     - 6.312
+     - 1.3574
+     - yes
+   * - ff
+     - 32.198
+     - 0.0032
+     - 7.706
+     - 1.8509
+     - yes
+   * - ss_cold
+     - 30.990
+     - 0.0017
+     - 8.049
+     - 1.5620
+     - yes
+   * - ff_hot
+     - 27.540
+     - 0.0057
+     - 5.987
+     - 1.6982
+     - yes
+   * - ss_bcs
+     - 29.208
+     - 0.0053
+     - 6.054
+     - 1.9123
+     - yes
+   * - ff_wcs
+     - 29.966
+     - 0.0020
+     - 8.007
+     - 1.3749
+     - yes
+   * - ff_top
+     - 32.072
+     - 0.0033
+     - 7.819
+     - 1.8398
+     - yes
+
+The ringing at D5 falls by about seven orders of magnitude over 40 periods, and that at Z by more than three.
 
 Tests
 -----
@@ -1293,3 +1432,45 @@ tests/budget.test holds the gain budget and the noise cascade against hand calcu
      - the cascade of a written log against a hand calculation
    * - budget-noise-member, -source, -garbled, -open
      - a group member without a noise vector, a log without the source's contribution, a garbled log, and contributions that fall short of the total
+
+tests/schematic.test holds the sizes file, the check that the netlist reads every size, the sizes text read back, and the hand-written netlist against the generated one. The sp runs and schematic-run-size-not-set run ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - schematic-sizes-count, -value, -garbled, -value-garbled, -twice, -empty, -missing
+     - the 99 sizes and M4's width read from the committed file, and a line that is not .param, a value that is no number, a size set twice, a file without sizes and a missing file, which fail
+   * - schematic-reads, -schematic
+     - netlist/uwb_lna.spice reads every size, and the sizer's path to it
+   * - schematic-reads-size-not-read, -size-not-set, -count, -count-more, -no-include, -missing
+     - a netlist that writes M4's width as a number, a sizes file without it, a stack count one under and one over the three instances, a netlist that does not include the sizes file, and a missing netlist, which fail
+   * - schematic-run-size-not-set
+     - the sp bench on a copy whose sizes file lacks M4's width, which ngspice fails
+   * - schematic-parse-again, -keys, -garbled, -unknown, -count, -length, -no-arrangement
+     - the sizes read back write the same text, with the keys' case and units kept, and refused lines
+   * - schematic-sp-s21-EDGE, schematic-sp-s11-EDGE
+     - S21 and S11 at 3.1, 4.75, 6.1 and 10.6 GHz at tt of the hand-written netlist and of study::netlist's netlist of the same sizes, within 0.01 dB
+
+tests/kick.test holds the kick's judgement on stand-in cells in tests/cases/kick, whose D5 and Z are each a 1 nH, 0.80772 pF tank at 5.6 GHz with a parallel resistor. The kick-damped and kick-growing tests run ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - kick-damped-d5, -z
+     - the late over early peak-to-peak of a 2.5 kohm and a 5 kohm tank within 1% of exp(−40T/2RC), 0.1706 and 0.4130 by hand
+   * - kick-damped-passes
+     - tanks with positive damping at both nodes, which decay
+   * - kick-growing-d5-fails, -d5-ratio, -z-fails
+     - a −2.5 kohm tank at D5 or a −5 kohm tank at Z, each beside a decaying one, which fail, and the growth at D5 within 2% of 5.863 by hand
+   * - kick-limit-at, -past-d5, -past-z, -variable
+     - a late peak-to-peak of exactly half the early one, which decays, 0.50005 of it at either node, which does not, and the limit as one variable
+   * - kick-ringing-at, -under
+     - an early peak-to-peak of exactly 1 mV, which is judged, and 0.999 mV, which fails
+   * - kick-missing-figure, -garbled-figure, -log-without-measurement
+     - figures without Z's late peak-to-peak, a figure of nan, and a log without the late measurement at Z, which fail
+   * - kick-bench-kind
+     - the kick bench is known by its file name

@@ -34,7 +34,9 @@ Commands
    * - ``okanotch study ?-l1 L? ?CANDIDATE ...?``
      - sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff (doc Front-end study)
    * - ``okanotch size uwb_lna ?-check?``
-     - chooses the front end over the study's attempts, searches its stacked gain stages, chooses L2 and sizes the loss-cancelled 5.6 GHz trap (doc Gain), derives the trap's notch window and MIM-share bounds, prints the gain budget, the noise cascade, the stages' bias and K, runs the block at the corners and crossings, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it
+     - chooses the front end over the study's attempts, searches its stacked gain stages, chooses L2 and sizes the loss-cancelled 5.6 GHz trap (doc Gain), derives the trap's notch window and MIM-share bounds, and writes design/uwb_lna.sizes.spice, or with -check holds the committed file to it. It then runs the hand-written netlist netlist/uwb_lna.spice, which reads those sizes, for the gain budget, the noise cascade, the stages' bias, K, the figures at the corners and crossings and the kick, and fails where the kick's ringing does not decay
+   * - ``okanotch figures uwb_lna``
+     - runs the sp, noise and kick benches of netlist/uwb_lna.spice at the corners and crossings and prints the figures beside the locked rows (doc Gain, sections The netlist and Kick)
 
 The options of ``characterise`` are these.
 

@@ -26,14 +26,8 @@ namespace eval okanotch::budget {
 proc okanotch::budget::Circuit {title cellfile corner load} {
     variable cell
     okanotch::lna::corner $corner
-    if {![file readable $cellfile]} {
-        error "no netlist $cellfile"
-    }
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\M" [okanotch::read $cellfile]]} {
-        error "$cellfile holds no .subckt $cell"
-    }
     list [okanotch::study::Header $title $corner] \
-        ".include [file normalize $cellfile]" \
+        [okanotch::lna::text $cellfile] \
         "Xdut RFIN RFOUT VDD VSS $cell" \
         "Vsupply VDD 0 {vdd}" \
         "Vground VSS 0 dc 0" \

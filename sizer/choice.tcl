@@ -17,6 +17,16 @@ namespace eval okanotch::choice {
     variable qualities {10 15 20 25 30}
 
     variable sizes [file join $okanotch::root design uwb_lna.sizes.spice]
+
+    # the sized block's traps, and the keys of the sizes that its text lowers to parameter names
+    variable traps {gate2g4 follower}
+    variable keys {
+        spiral {L1 L2 L2g L3 L5 L7 L8 Ld}
+        device {M1 M2 M3 M4 M5 reference sink stage_copy gm_copy gm_kick gm_mirror gm_pull gm_sense gm_unit gm_wide}
+        resistor {Rbias Rf Rx Ry Rz RL RD Rref Rgate_top Rgate_bottom gm_set}
+        mim {C1 C2 C2_output Cd Cout Cs block decouple stack}
+    }
+    variable fields {spiral {d nr_r s w} device {l ng w} resistor {l w} mim {count l w}}
 }
 
 proc okanotch::choice::attempt {number} {
@@ -344,6 +354,56 @@ proc okanotch::choice::text {name number sizes {traps ""}} {
         }
     }
     join $lines \n
+}
+
+# arrangement, attempt and sizes of a sizes text, as choice::text wrote them
+proc okanotch::choice::parse {text} {
+    variable keys
+    variable fields
+    if {![regexp -line {^\* arrangement (\S+):} $text -> name] || ![regexp -line {^\* attempt (\d+):} $text -> number]} {
+        error "the sizes text names no arrangement or attempt"
+    }
+    okanotch::study::candidate $name
+    set sizes [dict create]
+    if {[regexp -line {^\* the buffer stacked on the pair} $text]} {
+        dict set sizes stages stacked
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\.param\s+(.+)$} $line -> words]} {
+            error "not a .param line: $line"
+        }
+        foreach word $words {
+            if {![regexp {^([a-z0-9_]+)=(\S+)$} $word -> parameter value]} {
+                error "'$word' is not name=value"
+            }
+            set found {}
+            dict for {kind names} $keys {
+                foreach key $names {
+                    set stem [string tolower $key]_
+                    set field [string range $parameter [string length $stem] end]
+                    if {[string equal -length [string length $stem] $stem $parameter] && $field in [dict get $fields $kind]} {
+                        lappend found $kind $key $field
+                    }
+                }
+            }
+            if {[llength $found] != 3} {
+                error "the parameter $parameter names no single size"
+            }
+            lassign $found kind key field
+            if {$field in {ng nr_r count}} {
+                if {![string is integer -strict $value]} {
+                    error "$parameter is '$value', not a count"
+                }
+            } elseif {![regexp {^(.+)u$} $value -> value] || ![okanotch::finite $value]} {
+                error "$parameter is '$value', not a length in um"
+            }
+            dict set sizes $kind $key $field $value
+        }
+    }
+    dict create name $name attempt $number sizes $sizes
 }
 
 # every attempt of every arrangement, scored

@@ -515,7 +515,7 @@ proc okanotch::gain::Without {text trap} {
 # stage gains at tt, ss and ff and each trap's skirt at the band edges, from node voltages
 proc okanotch::gain::budget {cell folder} {
     variable chain
-    set text [okanotch::read $cell]
+    set text [okanotch::lna::anchored [okanotch::read $cell] [file dirname [file normalize $cell]]]
     set variants [dict create sized $cell]
     foreach trap {2g4 5g6} {
         set path [file join $folder without_$trap uwb_lna.spice]
@@ -555,7 +555,7 @@ proc okanotch::gain::groups {text} {
 
 # K over the sp sweep as frequency and value pairs
 proc okanotch::gain::Stability {cell corner folder} {
-    set lines [list "uwb_lna stability" ".include [file normalize $cell]" \
+    set lines [list "uwb_lna stability" [okanotch::lna::text $cell] \
         "Xdut RFIN RFOUT VDD VSS uwb_lna" "Vsupply VDD 0 {vdd}" "Vground VSS 0 dc 0" \
         "Vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50" "Vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" "sp lin 1991 0.1g 20g" \
@@ -611,7 +611,7 @@ proc okanotch::gain::stable {pairs} {
 # reference's branch, and the PMOS copy's bias for the tables' estimate of its current
 proc okanotch::gain::Operating {cell corner folder} {
     variable devices
-    set lines [list "uwb_lna stage bias" ".include [file normalize $cell]" \
+    set lines [list "uwb_lna stage bias" [okanotch::lna::text $cell] \
         "Xdut RFIN RFOUT VDD VSS uwb_lna" "Vsupply VDD 0 {vdd}" "Vground VSS 0 dc 0" "Rin RFIN 0 50" "Rout RFOUT 0 50" \
         ".control" "op"]
     set names {}

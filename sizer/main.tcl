@@ -11,6 +11,7 @@ namespace eval okanotch {
         paper "prints the capacitances that the paper's 0.18 um example implies beside SG13G2's"
         study "?-l1 L? ?CANDIDATE ...? sizes, writes and simulates the front-end candidates of uwb_lna at tt, ss and ff"
         size "uwb_lna ?-check? chooses the front end over the study's attempts and writes design/uwb_lna.sizes.spice"
+        figures "uwb_lna prints the figures of netlist/uwb_lna.spice beside the locked rows, and its kick"
     }
 }
 
@@ -448,16 +449,95 @@ proc okanotch::command_size {args} {
     set trapped [trap::finish $tuned $name $limit $trapFolder]
     Trap $name $trapped $limit $trapFolder
 
-    # budgets, bias and stability of the sized block
+    # the sizes, and the hand-written netlist that reads them
     set sizes [dict get $trapped sizes]
-    set cell [dict get $trapped block netlist]
+    gain::mims $sizes
+    puts [choice::write [choice::text $name $number $sizes $choice::traps] $check]
+    set cell [lna::schematic]
+    puts "[string range $cell [string length $okanotch::root]+1 end] reads every size"
+    puts ""
+
+    # budgets, bias, stability, figures and kick of the hand-written netlist
     Budget [gain::budget $cell [file join $folder budget]]
     Noise [budget::noise $cell ss [gain::groups [read $cell]] [file join $folder noise]]
     Bias $sizes $cell [file join $folder bias]
     Stability $cell [file join $folder stability]
+    Schematic $cell [file join $folder schematic]
+}
 
-    gain::mims $sizes
-    puts [choice::write [choice::text $name $number $sizes {gate2g4 follower}] $check]
+proc okanotch::command_figures {args} {
+    if {$args ne {uwb_lna}} {
+        error "figures takes the block uwb_lna"
+    }
+    Schematic [lna::schematic] [file join $okanotch::root build figures]
+}
+
+# the hand-written netlist at the corners and crossings beside the locked rows, and its kick
+proc okanotch::Schematic {cell folder} {
+    set corners {tt ss ff}
+    set crossings [dict keys $cancel::crossings]
+    set cases [concat $corners $crossings]
+    set runs {}
+    foreach case $cases {
+        foreach kind {sp noise kick} {
+            lappend runs [list $kind $case]
+        }
+    }
+    set figures [lindex [gain::Evaluate [list $cell] $folder $runs] 0]
+
+    puts "uwb_lna on [string range $cell [string length $okanotch::root]+1 end], nominal, beside the locked rows"
+    puts [format "%-16s %12s" row limit][join [lmap case $cases {format " %8s" $case}] ""]
+    set misses [dict create]
+    foreach row [study::limits] {
+        lassign [split [dict get $row figure] .] kind figure
+        set limit [expr {[dict exists $row min] ? ">= [dict get $row min]" : "<= [dict get $row max]"}][expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+        set name [dict get $row name][expr {[dict get $row stretch] ? " *" : ""}]
+        set line [format "%-16s %12s" $name $limit]
+        foreach case $cases {
+            if {$kind ni {sp noise kick}} {
+                append line [format " %8s" -]
+                continue
+            }
+            if {![dict exists $figures $case $kind $figure]} {
+                error "the $kind bench printed no $figure for the row [dict get $row name] at $case"
+            }
+            set value [dict get $figures $case $kind $figure]
+            append line [format " %8.2f" $value]
+            if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
+                dict lappend misses $case [dict get $row name]
+            }
+        }
+        puts $line
+    }
+    puts "* a stretch row; - a row whose bench is not written; NF is the nominal figure, signoff takes 30 mismatch samples"
+    foreach case $cases {
+        set missed [expr {[dict exists $misses $case] ? [dict get $misses $case] : {}}]
+        puts "misses at $case[expr {$case in $crossings ? " (a crossing)" : ""}]: [expr {[llength $missed] ? [join $missed {, }] : "none"}]"
+    }
+    puts ""
+
+    # ringing after a current kick, late against early
+    puts "kick of 1 mA for 40 ps into D5 and into Z, peak-to-peak 1 to 6 and 41 to 46 periods of 5.6 GHz after it"
+    puts [format "%-8s %12s %12s %10s %12s %12s %10s  %s" case "D5 early/mV" "D5 late/uV" ratio "Z early/mV" "Z late/uV" ratio decays]
+    set failures {}
+    foreach case $cases {
+        set judged [lna::decays [dict get $figures $case kick]]
+        set line [format %-8s $case]
+        foreach node $lna::kicked {
+            set values [dict get $judged nodes $node]
+            append line [format " %12.3f %12.4f %10.2e" [expr {1e3*[dict get $values early]}] \
+                [expr {1e6*[dict get $values late]}] [dict get $values ratio]]
+            if {![dict get $values decayed]} {
+                lappend failures "[string toupper $node] at $case"
+            }
+        }
+        puts "$line  [expr {[dict get $judged verdict] eq "pass" ? "yes" : "no"}]"
+    }
+    if {[llength $failures]} {
+        error "the ringing does not fall to [format %g $lna::decay] of its early peak-to-peak at [join $failures {, }]"
+    }
+    puts "the ringing falls to [format %g $lna::decay] of its early peak-to-peak or less at both nodes at every corner and crossing"
+    puts ""
 }
 
 # the search's path and the point it found

@@ -388,9 +388,9 @@ test lna-run-unknown-corner {a corner other than tt, ss and ff fails} -body {
     okanotch::lna::run [file join $root benches uwb_lna_sp.spice] [file join $cases pad.spice] sf [file join $work sf]
 } -returnCodes error -result {unknown corner 'sf': the corners are tt, ss, ff and the crossings ss_cold, ff_hot, ss_bcs, ff_wcs, ff_top}
 
-test lna-run-unknown-bench {a bench named neither sp nor noise fails} -body {
+test lna-run-unknown-bench {a bench named neither sp, noise nor kick fails} -body {
     okanotch::lna::run [file join $cases uwb_lna_ac.spice] [file join $cases pad.spice] tt [file join $work ac]
-} -returnCodes error -match glob -result {bench *uwb_lna_ac.spice is neither an sp nor a noise bench*}
+} -returnCodes error -match glob -result {bench *uwb_lna_ac.spice is no sp, noise or kick bench*}
 
 test lna-run-missing-bench {a missing bench fails} -body {
     okanotch::lna::run [file join $cases uwb_lna_sp.spice] [file join $cases pad.spice] tt [file join $work nobench]
