@@ -1450,8 +1450,8 @@ tests/schematic.test holds the sizes file, the check that the netlist reads ever
      - the sp bench on a copy whose sizes file lacks M4's width, which ngspice fails
    * - schematic-parse-again, -keys, -garbled, -unknown, -count, -length, -no-arrangement
      - the sizes read back write the same text, with the keys' case and units kept, and refused lines
-   * - schematic-sp-s21-EDGE, schematic-sp-s11-EDGE
-     - S21 and S11 at 3.1, 4.75, 6.1 and 10.6 GHz at tt of the hand-written netlist and of study::netlist's netlist of the same sizes, within 0.01 dB
+   * - schematic-sp-s21-EDGE, schematic-sp-s11-EDGE, schematic-sp-idd
+     - S21 and S11 at 3.1, 4.75, 6.1 and 10.6 GHz at tt of the hand-written netlist and of study::netlist's netlist of the same sizes, within 0.01 dB, and their supply currents within 0.01 mA
 
 tests/kick.test holds the kick's judgement on stand-in cells in tests/cases/kick, whose D5 and Z are each a 1 nH, 0.80772 pF tank at 5.6 GHz with a parallel resistor. The kick-damped and kick-growing tests run ngspice.
 

@@ -368,40 +368,29 @@ proc okanotch::choice::parse {text} {
     if {[regexp -line {^\* the buffer stacked on the pair} $text]} {
         dict set sizes stages stacked
     }
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\*.*)?$} $line]} {
-            continue
-        }
-        if {![regexp {^\.param\s+(.+)$} $line -> words]} {
-            error "not a .param line: $line"
-        }
-        foreach word $words {
-            if {![regexp {^([a-z0-9_]+)=(\S+)$} $word -> parameter value]} {
-                error "'$word' is not name=value"
-            }
-            set found {}
-            dict for {kind names} $keys {
-                foreach key $names {
-                    set stem [string tolower $key]_
-                    set field [string range $parameter [string length $stem] end]
-                    if {[string equal -length [string length $stem] $stem $parameter] && $field in [dict get $fields $kind]} {
-                        lappend found $kind $key $field
-                    }
+    dict for {parameter value} [okanotch::lna::parameters $text "the sizes text"] {
+        set found {}
+        dict for {kind names} $keys {
+            foreach key $names {
+                set stem [string tolower $key]_
+                set field [string range $parameter [string length $stem] end]
+                if {[string equal -length [string length $stem] $stem $parameter] && $field in [dict get $fields $kind]} {
+                    lappend found $kind $key $field
                 }
             }
-            if {[llength $found] != 3} {
-                error "the parameter $parameter names no single size"
-            }
-            lassign $found kind key field
-            if {$field in {ng nr_r count}} {
-                if {![string is integer -strict $value]} {
-                    error "$parameter is '$value', not a count"
-                }
-            } elseif {![regexp {^(.+)u$} $value -> value] || ![okanotch::finite $value]} {
-                error "$parameter is '$value', not a length in um"
-            }
-            dict set sizes $kind $key $field $value
         }
+        if {[llength $found] != 3} {
+            error "the parameter $parameter names no single size"
+        }
+        lassign $found kind key field
+        if {$field in {ng nr_r count}} {
+            if {![string is integer -strict $value]} {
+                error "$parameter is '$value', not a count"
+            }
+        } elseif {![regexp {^(.+)u$} $value -> value] || ![okanotch::finite $value]} {
+            error "$parameter is '$value', not a length in um"
+        }
+        dict set sizes $kind $key $field $value
     }
     dict create name $name attempt $number sizes $sizes
 }

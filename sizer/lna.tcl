@@ -139,35 +139,39 @@ proc okanotch::lna::crosscheck {noise sp} {
     dict create edges $rows worst $worst limit $crosscheckLimit verdict $verdict
 }
 
-# parameters of a sizes file, in its order
-proc okanotch::lna::sizes {path} {
-    if {![file readable $path]} {
-        error "no sizes file $path"
-    }
+# parameters of a sizes text, in its order
+proc okanotch::lna::parameters {text where} {
     set parameters [dict create]
     set number 0
-    foreach line [split [okanotch::read $path] \n] {
+    foreach line [split $text \n] {
         incr number
         if {[regexp {^\s*(\*.*)?$} $line]} {
             continue
         }
         if {![regexp -nocase {^\.param\s+(.*)$} $line -> words]} {
-            error "$path line $number is neither a comment nor a .param line: $line"
+            error "$where line $number is neither a comment nor a .param line: $line"
         }
         foreach word $words {
             if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $word -> name value] || [catch {okanotch::number $value}]} {
-                error "$path line $number: '$word' is not name=value"
+                error "$where line $number: '$word' is not name=value"
             }
             if {[dict exists $parameters $name]} {
-                error "$path line $number sets $name again"
+                error "$where line $number sets $name again"
             }
             dict set parameters $name $value
         }
     }
     if {![dict size $parameters]} {
-        error "$path sets no parameter"
+        error "$where sets no parameter"
     }
     return $parameters
+}
+
+proc okanotch::lna::sizes {path} {
+    if {![file readable $path]} {
+        error "no sizes file $path"
+    }
+    parameters [okanotch::read $path] $path
 }
 
 # The netlist reads every size and no other parameter. A NAME_count size is a number of

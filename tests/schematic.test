@@ -121,7 +121,7 @@ test schematic-parse-keys {the sizes read back keep the keys' case and units} -b
 
 test schematic-parse-garbled {a line that is not .param fails} -body {
     okanotch::choice::parse "* arrangement after_gain: x\n* attempt 2: y\nm1_w=100u"
-} -returnCodes error -result {not a .param line: m1_w=100u}
+} -returnCodes error -result {the sizes text line 3 is neither a comment nor a .param line: m1_w=100u}
 
 test schematic-parse-unknown {a parameter that names no size fails} -body {
     okanotch::choice::parse "* arrangement after_gain: x\n* attempt 2: y\n.param m9_w=1u"
@@ -156,5 +156,9 @@ foreach edge {3g1 4g75 6g1 10g6} {
         } -result 1
     }
 }
+
+test schematic-sp-idd {the supply current of the hand-written netlist is the generated one's within 0.01 mA at tt} -body {
+    expr {abs([dict get $figures hand idd_ma] - [dict get $figures generated idd_ma]) <= 0.01}
+} -result 1
 
 cleanupTests
