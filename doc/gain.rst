@@ -3,7 +3,7 @@ Gain
 
 The front-end choice put uwb_lna's 5.6 GHz trap at the buffer's drain (doc Front-end study, section Choice). ``okanotch size uwb_lna`` stacks the buffer on the noise-cancelling pair and sizes the gain stages by a search over their levers. It then chooses L2 with the stages, searches the stages again with the chosen trap, tunes the loss-cancelled trap again on them, writes design/uwb_lna.sizes.spice, and runs the hand-written netlist netlist/uwb_lna.spice, which reads those sizes, for its gain budget, noise cascade, stage bias, stability, figures at the corners and crossings, and kick. The design intent is in the plan, section Gain.
 
-Every figure in this document comes from one run of ``okanotch size uwb_lna`` on the committed sources, the run that wrote the committed design/uwb_lna.sizes.spice, except those of section Signoff on the schematic, which come from ``signoff run signoff/uwb_lna.toml``.
+Every figure in this document comes from one run of ``okanotch size uwb_lna`` on the committed sources, the run that wrote the committed design/uwb_lna.sizes.spice, except those of section Signoff on the schematic, which come from ``signoff run signoff/uwb_lna.toml``. Every figure is taken with an ideal 1.2 V supply at VDD, VSS as the ground of both ports, and sg13_lv_nmos and sg13_lv_pmos at the kit's default rfmode=0, which has no gate resistance.
 
 The gain stages
 ---------------
@@ -1242,7 +1242,7 @@ The reference branch is Mref's current, which the copy feeds, and the stack is M
 Stability
 ---------
 
-Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports and forms Rollett's K from the S-parameters. K is below 1 nowhere from 0.1 to 20 GHz at any corner or crossing, so the stretch row stability_k is met. K judges only the ports, and section Kick judges the inner nodes.
+Each case runs an sp sweep of 1991 points from 0.1 to 20 GHz with 50 ohm ports and forms Rollett's K from the S-parameters. K is below 1 nowhere from 0.1 to 20 GHz at any corner or crossing with an ideal supply, so the stretch row stability_k is met. K judges only the ports, and section Kick judges the inner nodes. The block holds no decoupling between VDD and VSS, and VDD is the AC ground of L1, Ld and M2's drain, so VDD must be held at AC ground at the block's pins. Through a supply lead with no decoupling there the block oscillates.
 
 .. list-table:: Least K
    :header-rows: 1
